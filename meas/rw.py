@@ -1,0 +1,127 @@
+"""Checks a whole-macro run against a reference memory and prints its figures.
+
+The reference starts from the deck's own .ic lines (cell states and the outputs), follows
+the pins sampled at each clock rise, and expects every read to leave the addressed word on Q.
+Figures: t_access_ns (each read; a read whose expected edge is missing prints the cycle
+length, a bound it has not met), split_mv (smallest bitline split at SAE, signed by the
+data), boost_mv (lowest level of each written bitline), errors.
+"""
+import os
+import re
+import sys
+
+import numpy as np
+
+from meas.access import MissingEdge, access_time, level_at
+from meas.wavefile import WaveError, crossings, read
+
+CELL = re.compile(r"v\(x\w+\.xarr\.x(lo|up)\.xr(\d+)\.xc(\d+)\.q\)=\{([01])\*vdd\}")
+OUTPUT = re.compile(r"v\(q(\d+)\)=\{([01])\*vdd\}")
+
+
+def initial_state(deck_text):
+    memory = {word: 0 for word in range(16)}
+    seen = set()
+    q_start = 0
+    for line in deck_text.splitlines():
+        if not line.lower().startswith(".ic"):
+            continue
+        for half, row, column, bit in CELL.findall(line.lower()):
+            word = int(row) + (8 if half == "up" else 0)
+            memory[word] |= int(bit) << int(column)
+            seen.add((word, int(column)))
+        for column, bit in OUTPUT.findall(line.lower()):
+            q_start |= int(bit) << int(column)
+    if len(seen) != 256:
+        raise WaveError(f"the deck sets {len(seen)} of 256 cells")
+    return memory, q_start
+
+
+def word_at(time, waves, prefix, when, vdd):
+    value = 0
+    for bit in range(16):
+        if level_at(time, waves[f"{prefix}{bit}"], when) > vdd / 2:
+            value |= 1 << bit
+    return value
+
+
+def check(time, waves, memory, q_state):
+    vdd = float(np.median(waves["clk"][waves["clk"] > 0.5 * np.max(waves["clk"])]))
+    rises = crossings(time, waves["clk"], vdd / 2, 1)
+    figures = {"t_access_ns": [], "split_mv": [], "boost_mv": []}
+    errors = 0
+    for index, start in enumerate(rises):
+        end = rises[index + 1] if index + 1 < len(rises) else time[-1]
+        sample = start + 0.02e-9
+        cen = level_at(time, waves["cen"], sample) > vdd / 2
+        wen = level_at(time, waves["wen"], sample) > vdd / 2
+        address = sum((level_at(time, waves[f"a{k}"], sample) > vdd / 2) << k for k in range(4))
+        data = word_at(time, waves, "d", sample, vdd)
+        window = (time > start) & (time <= end)
+        if cen or not wen:
+            # Q must hold through idle and write cycles.
+            for bit in range(16):
+                q = waves[f"q{bit}"][window]
+                held = vdd if (q_state >> bit) & 1 else 0.0
+                if np.max(np.abs(q - held)) > vdd / 2:
+                    errors += 1
+            if not cen:
+                memory[address] = data
+                half = "u" if address >= 8 else "l"
+                for bit in range(16):
+                    line = f"xm.bl{half}{bit}" if not (data >> bit) & 1 else f"xm.blb{half}{bit}"
+                    figures["boost_mv"].append(1000.0 * float(np.min(waves[line][window])))
+            continue
+        expected = memory[address]
+        worst = None
+        for bit in range(16):
+            want = (expected >> bit) & 1
+            if want == (q_state >> bit) & 1:
+                continue
+            try:
+                delay = access_time(time, waves[f"q{bit}"], start, end, vdd / 2, rising=bool(want))
+            except MissingEdge:
+                errors += 1
+                delay = end - start
+            worst = delay if worst is None else max(worst, delay)
+        if worst is not None:
+            figures["t_access_ns"].append(worst * 1e9)
+        got = word_at(time, waves, "q", end - 0.05e-9, vdd)
+        errors += bin(got ^ expected).count("1")
+        q_state = got
+        fired = crossings(time, waves["xm.sae"], vdd / 2, 1)
+        fired = fired[(fired > start) & (fired < end)]
+        if len(fired) == 0:
+            errors += 16
+            continue
+        half = "u" if address >= 8 else "l"
+        splits = []
+        for bit in range(16):
+            true = level_at(time, waves[f"xm.bl{half}{bit}"], fired[0])
+            comp = level_at(time, waves[f"xm.blb{half}{bit}"], fired[0])
+            splits.append((true - comp) if (expected >> bit) & 1 else (comp - true))
+        figures["split_mv"].append(1000.0 * min(splits))
+    return figures, errors
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        with open(os.path.join(folder, "run.sp")) as handle:
+            memory, q_state = initial_state(handle.read())
+        need = ["clk", "cen", "wen", "xm.sae"] + [f"a{k}" for k in range(4)]
+        need += [f"d{k}" for k in range(16)] + [f"q{k}" for k in range(16)]
+        time, waves = read(os.path.join(folder, "rw.txt"), need=need)
+        figures, errors = check(time, waves, memory, q_state)
+    except (OSError, WaveError) as error:
+        print(f"rw: {error}", file=sys.stderr)
+        return 1
+    for name, values in figures.items():
+        for value in values:
+            print(f"{name} = {value:.4f}")
+    print(f"errors = {errors}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
