@@ -1,12 +1,6 @@
 * 6T bitcell
 .subckt bitcell BL BLB WL VDD VSS
-* pass gates
-XPG1 BL WL q VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.25 ad=0.16 as=0.16 pd=1.68 ps=1.68
-XPG2 BLB WL qb VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.25 ad=0.16 as=0.16 pd=1.68 ps=1.68
-* pull-downs
-XPD1 q qb VSS VSS sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.41 as=0.41 pd=3.38 ps=3.38
-XPD2 qb q VSS VSS sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.41 as=0.41 pd=3.38 ps=3.38
-* pull-ups
-XPU1 q qb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XPU2 qb q VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* q on the BL side, qb on the BLB side
+Xtrue qb q BL WL VDD VSS halfcell
+Xcomp q qb BLB WL VDD VSS halfcell
 .ends bitcell

@@ -1,7 +1,8 @@
 """Checks a whole-macro run against a reference memory and prints its figures.
 
-The reference starts from the deck's own .ic lines (cell states and the outputs), follows
-the pins sampled at each clock rise, and expects every read to leave the addressed word on Q.
+The reference starts from the deck's own .ic lines for the cells and from Q at the first
+clock edge, follows the pins sampled at each clock rise, and expects every read to leave the
+addressed word on Q.
 Figures: t_access_ns (each read; a read whose expected edge is missing prints the cycle
 length, a bound it has not met), split_mv (smallest bitline split at SAE, signed by the
 data), boost_mv (lowest level of each written bitline), errors.
@@ -16,13 +17,11 @@ from meas.access import MissingEdge, access_time, level_at
 from meas.wavefile import WaveError, crossings, read
 
 CELL = re.compile(r"v\(x\w+\.xarr\.x(lo|up)\.xr(\d+)\.xc(\d+)\.q\)=\{([01])\*vdd\}")
-OUTPUT = re.compile(r"v\(q(\d+)\)=\{([01])\*vdd\}")
 
 
 def initial_state(deck_text):
     memory = {word: 0 for word in range(16)}
     seen = set()
-    q_start = 0
     for line in deck_text.splitlines():
         if not line.lower().startswith(".ic"):
             continue
@@ -30,11 +29,9 @@ def initial_state(deck_text):
             word = int(row) + (8 if half == "up" else 0)
             memory[word] |= int(bit) << int(column)
             seen.add((word, int(column)))
-        for column, bit in OUTPUT.findall(line.lower()):
-            q_start |= int(bit) << int(column)
     if len(seen) != 256:
         raise WaveError(f"the deck sets {len(seen)} of 256 cells")
-    return memory, q_start
+    return memory
 
 
 def word_at(time, waves, prefix, when, vdd):
@@ -45,9 +42,23 @@ def word_at(time, waves, prefix, when, vdd):
     return value
 
 
-def check(time, waves, memory, q_state):
+def clock_rises(time, clock, vdd, settle=1e-9):
+    """Rising clock edges preceded by at least settle of low clock (skips the start-up)."""
+    rises = crossings(time, clock, vdd / 2, 1)
+    kept = []
+    for edge in rises:
+        before = (time >= edge - settle) & (time < edge)
+        if edge - time[0] >= settle and np.all(clock[before] < vdd / 2):
+            kept.append(edge)
+    return np.array(kept)
+
+
+def check(time, waves, memory):
     vdd = float(np.median(waves["clk"][waves["clk"] > 0.5 * np.max(waves["clk"])]))
-    rises = crossings(time, waves["clk"], vdd / 2, 1)
+    rises = clock_rises(time, waves["clk"], vdd)
+    if len(rises) == 0:
+        raise WaveError("no clock edge")
+    q_state = word_at(time, waves, "q", rises[0] - 0.05e-9, vdd)
     figures = {"t_access_ns": [], "split_mv": [], "boost_mv": []}
     errors = 0
     for index, start in enumerate(rises):
@@ -108,11 +119,11 @@ def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
         with open(os.path.join(folder, "run.sp")) as handle:
-            memory, q_state = initial_state(handle.read())
+            memory = initial_state(handle.read())
         need = ["clk", "cen", "wen", "xm.sae"] + [f"a{k}" for k in range(4)]
         need += [f"d{k}" for k in range(16)] + [f"q{k}" for k in range(16)]
         time, waves = read(os.path.join(folder, "rw.txt"), need=need)
-        figures, errors = check(time, waves, memory, q_state)
+        figures, errors = check(time, waves, memory)
     except (OSError, WaveError) as error:
         print(f"rw: {error}", file=sys.stderr)
         return 1

@@ -84,7 +84,7 @@ SEQUENCE = [("w", 0, WORD), ("r", 15), ("r", 0), ("i",)]
 
 def test_clean_run():
     time, waves = synthesize(SEQUENCE, MEMORY, WORD)
-    figures, errors = rw.check(time, waves, dict(MEMORY), WORD)
+    figures, errors = rw.check(time, waves, dict(MEMORY))
     assert errors == 0
     assert figures["t_access_ns"] == pytest.approx([2.5, 2.5], abs=0.01)
     assert figures["split_mv"] == pytest.approx([200, 200], abs=1)
@@ -94,20 +94,20 @@ def test_clean_run():
 
 def test_boost_depth_and_sign():
     time, waves = synthesize(SEQUENCE, MEMORY, WORD, dip=-0.1)
-    figures, _ = rw.check(time, waves, dict(MEMORY), WORD)
+    figures, _ = rw.check(time, waves, dict(MEMORY))
     assert max(figures["boost_mv"]) == pytest.approx(-100, abs=1)
 
 
 def test_missing_toggle_is_an_error_and_fails_access():
     time, waves = synthesize(SEQUENCE, MEMORY, WORD, skip_toggle=(2, 5))
-    figures, errors = rw.check(time, waves, dict(MEMORY), WORD)
+    figures, errors = rw.check(time, waves, dict(MEMORY))
     assert errors >= 1
     assert max(figures["t_access_ns"]) > 4.0
 
 
 def test_output_change_in_a_write_is_an_error():
     time, waves = synthesize(SEQUENCE, MEMORY, WORD, write_glitch=True)
-    _, errors = rw.check(time, waves, dict(MEMORY), WORD)
+    _, errors = rw.check(time, waves, dict(MEMORY))
     assert errors == 1
 
 
@@ -115,14 +115,12 @@ def test_wrong_reference_is_caught():
     time, waves = synthesize(SEQUENCE, MEMORY, WORD)
     wrong = dict(MEMORY)
     wrong[15] ^= 0x0001
-    _, errors = rw.check(time, waves, wrong, WORD)
+    _, errors = rw.check(time, waves, wrong)
     assert errors >= 1
 
 
 def test_initial_state_from_deck():
-    memory, q_start = rw.initial_state(ic_lines(MEMORY, 0x1234))
-    assert memory == MEMORY
-    assert q_start == 0x1234
+    assert rw.initial_state(ic_lines(MEMORY, 0x1234)) == MEMORY
 
 
 def test_deck_without_every_cell_fails():

@@ -1,0 +1,37 @@
+CONFIG := signoff/sram16x16.toml
+RECORDS := benches/records.toml
+CORNER ?= tt
+BENCH ?= rw
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: main test pytest signoff sim decks pattern16 boost-sweep clean
+
+# typical-corner rw run and its figures
+main: decks
+	signoff sim $(CONFIG) rw --corner tt
+
+test: pytest signoff
+
+pytest:
+	python3 -m pytest -q tests
+
+signoff: decks
+	@set -e; for config in $(CONFIGS); do signoff run $$config; done
+
+# one bench at one corner, e.g. make sim BENCH=wmargin CORNER=snfp_cold AT=vdd=1.4,lowrange=1
+sim: decks
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) $(if $(AT),--at $(AT))
+
+decks:
+	python3 benches/gen_decks.py
+
+# all 16 words written and read back at tt; the table is kept, failures too
+pattern16: decks
+	mkdir -p runs
+	signoff sim $(RECORDS) pattern16 --corner tt --out build/pattern16 2>&1 | tee runs/pattern16.log
+	python3 -m meas.record build/pattern16/spec/pattern16/tt/post.log runs/pattern16.md \
+	  "pattern16: 16 distinct words at tt" \
+	  "Schematic, bench pattern16 at tt (1.8 V, 27 C, RANGE low), made by make pattern16."
+
+clean:
+	rm -rf build

@@ -1,0 +1,146 @@
+Design review
+=============
+
+The plan was reviewed once before any circuit existed, by working concrete cases through it by
+hand, and a second set of cases was raised against the plan later. Each finding below was either
+fixed in the plan and the circuits, or is listed as open. The last column names the bench or
+run that shows the case; the figures are in the README's results table and in
+``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR-1
+     - high
+     - One shared boost node with a slow plate ramp: the 16 accessed cells hold it near ground,
+       so at 1.40 V the boost is -20 to -100 mV and a slow column loses its boost to the
+       flipped ones.
+     - Each column has its own NBOOST, Cboost and Nd (``wdslice``); the plate driver gives a
+       hard edge; Cboost is sized for the peak after the cell's clamp.
+     - ``rw`` prints ``boost_mv`` for every written bitline (rows boost_low, boost_high);
+       ``benches/core.sp`` prints the boost on a flipping and a non-flipping column.
+   * - DR-2
+     - high
+     - A detector at 10 % of VDD cannot trip; the replica column trips before the data
+       bitlines; a gap between Nd's release and the plate edge lets the cells lift NBOOST.
+     - Detector near Vtn and a replica-matched delay; the boost-replica edge cell is an
+       ``rcell`` turned to fight the pull-down; Nd's release is tied to the plate edge.
+     - ``benches/core.sp`` prints the written bitlines and NBOOST at Nd's release at tt and
+       ss_cold, 1.40 V.
+   * - DR-3
+     - high
+     - The kit's section "sf" is fast NMOS and slow PMOS, so the rows stood at the easiest
+       corners.
+     - Corners named by what they are (snfp_cold is "fs", fnsp_hot is "sf").
+     - The locked limits file.
+   * - DR-4
+     - high
+     - Minimum-size NFETs give a read-SNM sigma near 29 mV and a 29 mV sense offset.
+     - Pass gate 0.55/0.25, pull-down 1.4/0.15, pull-up 0.42/0.20; sense pair 4.0/0.25.
+     - ``rsnm`` (40 samples, rows rsnm_mean, rsnm_sigma, goal rsnm_4sigma_mv);
+       ``saoffset`` (40 samples, row sa_offset_sigma).
+   * - DR-5
+     - high
+     - Benches without ``.ic`` start cells and latches at mid-rail and read energy and leakage
+       far too high.
+     - Every whole-macro deck sets ``.ic`` on all cells, flops, latches and bitlines and starts
+       from them.
+     - ``energy`` prints ``idle_ua`` beside ``e_write_pj``; ``leak``.
+   * - DR-6
+     - high
+     - The four-NFET stack's threshold moves about -90 mV per device from 0 C to 85 C; a knee
+       set hot leaves too deep a boost at 1.98 V cold.
+     - The knee is placed for the cold corners.
+     - ``rw`` boost_high at ss_cold and snfp_cold. The boost sweep make target is not built yet.
+   * - DR-7
+     - high
+     - The benches as planned need about 400 core-minutes.
+     - KLU, the kit's HSPICE-compatible parsing, a start from ``.ic`` without an operating
+       point, and a short ``wmargin`` of one write cycle.
+     - The measured core-minutes in the README.
+   * - DR-8
+     - medium
+     - Isolation on in writes and the output latch on the sense nodes let Q take the write data,
+       and a read that does not toggle hides a missing access edge.
+     - Isolation only in read cycles; the output latch is set and reset only while SAE is
+       high; sense nodes precharged on their own.
+     - ``rw`` counts any Q change outside reads as an error, and a missing access edge is an
+       error and a failed access figure.
+   * - DR-9
+     - medium
+     - Drivers whose off pull-down gate sits at 0 V while NBOOST is below ground leak and drain
+       the boost.
+     - Gate drivers on the NBOOST rail with cross-coupled NBOOST-level pull-downs; Nd's gate is
+       driven to NBOOST when off.
+     - ``rw`` boost_mv at ff_hot; the boost sweep is not built yet.
+   * - DR-10
+     - medium
+     - The boosted load was under-budgeted, and a shared Nd could not hold NBOOST during the
+       discharge.
+     - Per-column load from the devices' junction areas; one Nd per column.
+     - ``benches/core.sp`` prints NBOOST during the bitline discharge.
+   * - DR-11
+     - medium
+     - The hardest write is at slow-NMOS fast-PMOS, 0 C, 1.98 V in the nominal range, where the
+       boost is capped at -100 mV.
+     - Cell sized to write with no boost at all at that corner (cell bench, 40 samples).
+     - ``rw`` func_nom at snfp_cold, 1.98 V; the 40-sample ``wmargin`` crossing runs in the
+       nominal range are not run yet.
+   * - DR-12
+     - low
+     - VDD raised before RANGE falls gives a -340 mV boost at 1.98 V.
+     - Sequencing rule for the datasheet.
+     - Not built yet (the ramp make target and the datasheet).
+
+Second set of cases
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R2-1
+     - high
+     - After the boost the bitline floats, and a cell still fighting lifts it above ground for
+       the rest of the wordline pulse.
+     - Nd turns on again after a replica-timed boost interval, with the plate still low and the
+       wordline and bit switch on, and holds the bitline at ground until the wordline falls.
+     - ``wmargin``; ``benches/core.sp``.
+   * - R2-2
+     - high
+     - ``rw`` never read data opposite to what its half-bitlines last carried, so a failed
+       precharge passed.
+     - Rows 1 and 14 are preset and read right after the opposite word is written in their
+       half; every read toggles every Q.
+     - ``rw`` (rows func_tt, func_nom, func_low).
+   * - R2-3
+     - medium
+     - No bench checked the sense margin, so an early sense enable passed every row.
+     - ``rw`` prints the smallest signed bitline split at SAE of every read; a fixed-seed offset
+       run of the sense amplifier.
+     - Rows sense_split (``rw.split_mv`` >= 120 mV) and sa_offset_sigma (``saoffset``).
+   * - R2-4
+     - medium
+     - Nothing held the complementary bitline high in a write.
+     - A weak cross-coupled PMOS keeper on each half-bitline pair, sourced from VPRE.
+     - ``rw``, ``wmargin``.
+   * - R2-5
+     - medium
+     - The self-timed controller had no reset, so a power-up with the cycle latch set hung.
+     - The cycle flop samples not-CEN at every clock rise and is cleared by the end of the
+       cycle, so one idle clock (CEN high) clears it; the datasheet must ask for that clock.
+     - The power-up bench is not built yet.
