@@ -3,12 +3,14 @@ RECORDS := benches/records.toml
 CORNER ?= tt
 BENCH ?= rw
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+# A whole-macro run holds about 3.5 GB, so parallel runs are limited by memory as well as cores.
+JOBS ?= $(shell python3 -c "import os; gib = os.sysconf('SC_PAGE_SIZE') * os.sysconf('SC_PHYS_PAGES') / 2**30; print(max(1, min(os.cpu_count(), int(gib // 4))))")
 
 .PHONY: main test pytest signoff sim decks pattern16 boost-sweep clean
 
 # typical-corner rw run and its figures
 main: decks
-	signoff sim $(CONFIG) rw --corner tt
+	signoff sim -j $(JOBS) $(CONFIG) rw --corner tt
 
 test: pytest signoff
 
@@ -16,11 +18,11 @@ pytest:
 	python3 -m pytest -q tests
 
 signoff: decks
-	@set -e; for config in $(CONFIGS); do signoff run $$config; done
+	@set -e; for config in $(CONFIGS); do signoff run -j $(JOBS) $$config; done
 
 # one bench at one corner, e.g. make sim BENCH=wmargin CORNER=snfp_cold AT=vdd=1.4,lowrange=1
 sim: decks
-	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) $(if $(AT),--at $(AT))
+	signoff sim -j $(JOBS) $(CONFIG) $(BENCH) --corner $(CORNER) $(if $(AT),--at $(AT))
 
 decks:
 	python3 benches/gen_decks.py

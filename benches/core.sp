@@ -1,5 +1,7 @@
 * Write-assist core with real half-bitline loads, one boosted write into row 8
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include macro/bitcell.sp
+.include macro/rcell.sp
 
 Vsupply vdd 0 {vdd}
 

@@ -207,17 +207,19 @@ def wmargin_deck():
 
 
 def energy_deck():
-    deck = Deck("energy: a write that flips all 16 bits, then an idle cycle", "8n")
+    deck = Deck("energy: a write that flips all 16 bits, then two idle cycles", "8n")
     deck.memory = {0: ~WORD & MASK}
     deck.write(0, WORD)
     deck.idle()
-    # t0 = 2 ns and an 8 ns period: the write cycle, then the idle cycle after its clock fall
+    deck.idle()
+    # t0 = 2 ns and an 8 ns period. The write cycle is charged from its clock edge to the next;
+    # idle current is the mean over the last whole idle period, clock running.
     control = [
         "meas tran charge_write integ i(vdd) from=2n to=10n",
-        "meas tran charge_idle integ i(vdd) from=15n to=17.5n",
+        "meas tran charge_idle integ i(vdd) from=17.7n to=25.7n",
         "meas tran supply avg v(vdd) from=2n to=10n",
         "let e_write_pj = -charge_write*supply*1e12",
-        "let idle_ua = -charge_idle/2.5e-9*1e6",
+        "let idle_ua = -charge_idle/8e-9*1e6",
         'echo "e_write_pj = $&e_write_pj"',
         'echo "idle_ua = $&idle_ua"',
     ]

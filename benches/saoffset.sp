@@ -1,5 +1,7 @@
 * saoffset: sense-amplifier input offset by bisection over the bitline split
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include macro/bitcell.sp
+.include macro/rcell.sp
 
 * split under test, BLU minus BLBU
 .param split=0

@@ -37,18 +37,13 @@ XGN1 s1 ckb gy2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1
 XGN2 gy2 cyc VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * precharge release: 34 precharge cells and 200 um of met2
-* Precharge returns only once WE and its delayed copy are low, so that it never fights the
-* write drivers while they turn off.
+* Precharge returns once both CYC and WE are low. The write drivers turn off a few gates after
+* WE, so for about 0.1 ns precharge and the clamped bitline overlap; a bitline left floating
+* instead is kicked about 0.1 V below ground by the precharge gates' falling edge.
 XPP0 py1 cyc VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XPP2 py2 WE py1 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XPP3 pc1 wed py2 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XPP2 pc1 WE py1 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XPN0 pc1 cyc VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPN2 pc1 WE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPN3 pc1 wed VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XED1P we1 WE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.4 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XED1N we1 WE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XED2P wed we1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.4 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XED2N wed we1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XPP1 PCHB pc1 VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XPN1 PCHB pc1 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 CWPC PCHB VSS 40f
