@@ -6,13 +6,16 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # A whole-macro run holds about 3.5 GB, so parallel runs are limited by memory as well as cores.
 JOBS ?= $(shell python3 -c "import os; gib = os.sysconf('SC_PAGE_SIZE') * os.sysconf('SC_PHYS_PAGES') / 2**30; print(max(1, min(os.cpu_count(), int(gib // 4))))")
 
-.PHONY: main test pytest signoff sim decks pattern16 boost-sweep clean
+.PHONY: setup main test pytest signoff sim decks pattern16 clean
+
+setup:
+	python3 -m pip install --no-cache-dir -q -r requirements.txt
 
 # typical-corner rw run and its figures
-main: decks
+main: setup decks
 	signoff sim -j $(JOBS) $(CONFIG) rw --corner tt
 
-test: pytest signoff
+test: setup pytest signoff
 
 pytest:
 	python3 -m pytest -q tests

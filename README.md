@@ -40,7 +40,7 @@ The project needs these tools on the machine, as they are installed on the `chip
 | `signoff` | the project's sign-off; only SIGNOFF PASS on its last line is signed off (SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`) |
 | ngspice 45 | every bench |
 | SKY130A under `$PDK_ROOT` | device models and the kit buffer `sky130_fd_sc_hd__buf_2` used by the benches |
-| Python 3 with numpy, scipy, pytest, matplotlib | measurements and their tests (`requirements.txt`) |
+| Python 3 with numpy and pytest | measurements and their tests (`requirements.txt`, installed by `make setup`) |
 
 ## Commands
 
