@@ -1,48 +1,20 @@
-#!/usr/bin/env python3
 """Bitline boost extractor: the lowest voltage of each written bitline in an ngspice wrdata file."""
 
 import argparse
-import math
 import sys
 
 import numpy as np
 
-
-class FormatError(Exception):
-    pass
+from meas.wavefile import WaveError, read
 
 
-def read_wrdata(path):
+def read_signals(path):
     """Return (names, time, signals) from a wrdata file written with wr_singlescale and wr_vecnames."""
-    try:
-        with open(path) as handle:
-            lines = [line.split() for line in handle if line.strip()]
-    except OSError as error:
-        raise FormatError(f"cannot read {path}: {error}")
-    if len(lines) < 3:
-        raise FormatError(f"{path}: too few lines")
-
-    names = lines[0]
-    if names[0] != "time" or len(names) < 2:
-        raise FormatError(f"{path}: header must be time and at least one signal")
-
-    rows = []
-    for number, fields in enumerate(lines[1:], start=2):
-        if len(fields) != len(names):
-            raise FormatError(f"{path}:{number}: {len(fields)} fields, expected {len(names)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise FormatError(f"{path}:{number}: not a number")
-        if not all(math.isfinite(value) for value in values):
-            raise FormatError(f"{path}:{number}: value not finite")
-        rows.append(values)
-
-    data = np.array(rows)
-    time = data[:, 0]
-    if np.any(np.diff(time) <= 0):
-        raise FormatError(f"{path}: time does not increase")
-    return names[1:], time, data[:, 1:]
+    time, waves = read(path)
+    if len(time) < 3:
+        raise WaveError(f"{path}: too few lines")
+    names = list(waves)
+    return names, time, np.column_stack([waves[name] for name in names])
 
 
 def boosts(time, signals, start=None, stop=None):
@@ -53,12 +25,8 @@ def boosts(time, signals, start=None, stop=None):
     if stop is not None:
         keep &= time <= stop
     if not np.any(keep):
-        raise FormatError("no samples inside the window")
+        raise WaveError("no samples inside the window")
     return signals[keep].min(axis=0)
-
-
-def label(name):
-    return name[2:-1] if name.startswith("v(") and name.endswith(")") else name
 
 
 def main(argv=None):
@@ -72,19 +40,19 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        names, time, signals = read_wrdata(args.file)
+        names, time, signals = read_signals(args.file)
         # ngspice may stop a few femtoseconds short of the requested time
         if time[-1] < args.end * (1 - 1e-6):
-            raise FormatError(f"{args.file}: ends at {time[-1]:.4g} s, before {args.end:.4g} s")
+            raise WaveError(f"{args.file}: ends at {time[-1]:.4g} s, before {args.end:.4g} s")
         lowest = boosts(time, signals, args.start, args.stop)
-    except FormatError as error:
+    except WaveError as error:
         print(f"boost.py: {error}", file=sys.stderr)
         return 1
 
     millivolts = lowest * 1000.0
     for name, value in zip(names, millivolts):
         print(f"{args.name} = {value:.2f}")
-        print(f"{args.name}_{label(name)} = {value:.2f}")
+        print(f"{args.name}_{name} = {value:.2f}")
     if len(names) > 1:
         print(f"{args.name}_deepest = {millivolts.min():.2f}")
         print(f"{args.name}_shallowest = {millivolts.max():.2f}")

@@ -1,4 +1,3 @@
-#!/usr/bin/env python3
 """Read static noise margin from the two halves of a bitcell butterfly."""
 
 import os
@@ -6,45 +5,26 @@ import sys
 
 import numpy as np
 
+from meas.wavefile import WaveError, read
+
 MIN_POINTS = 50
-
-
-class CurveError(Exception):
-    pass
 
 
 def read_curve(path):
     """Return (sweep, output) from an ngspice wrdata file with one header line."""
-    try:
-        with open(path) as handle:
-            lines = [line.split() for line in handle if line.strip()]
-    except OSError as error:
-        raise CurveError(f"{path}: {error.strerror}")
-    if len(lines) < MIN_POINTS + 1:
-        raise CurveError(f"{path}: {max(len(lines) - 1, 0)} points, need {MIN_POINTS}")
-    if len(lines[0]) != 2:
-        raise CurveError(f"{path}: header has {len(lines[0])} columns, need 2")
-    rows = []
-    for number, fields in enumerate(lines[1:], start=2):
-        if len(fields) != 2:
-            raise CurveError(f"{path}:{number}: {len(fields)} columns, need 2")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise CurveError(f"{path}:{number}: not a number")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise CurveError(f"{path}: non-finite value")
-    sweep, output = data[:, 0], data[:, 1]
-    if np.any(np.diff(sweep) <= 0):
-        raise CurveError(f"{path}: sweep is not increasing")
+    sweep, waves = read(path)
+    if len(waves) != 1:
+        raise WaveError(f"{path}: {len(waves) + 1} columns, need 2")
+    if len(sweep) < MIN_POINTS:
+        raise WaveError(f"{path}: {len(sweep)} points, need {MIN_POINTS}")
+    output = next(iter(waves.values()))
 
     # The output at zero input sits at the supply, so a sweep that stops short of it was cut off.
     high = output[0]
     if high <= 0 or abs(sweep[0]) > 0.01 * high or abs(sweep[-1] - high) > 0.02 * high:
-        raise CurveError(f"{path}: sweep runs {sweep[0]:.4g}..{sweep[-1]:.4g} V, output starts at {high:.4g} V")
+        raise WaveError(f"{path}: sweep runs {sweep[0]:.4g}..{sweep[-1]:.4g} V, output starts at {high:.4g} V")
     if output[-1] > 0.5 * high:
-        raise CurveError(f"{path}: output does not fall, not an inverter curve")
+        raise WaveError(f"{path}: output does not fall, not an inverter curve")
     return sweep, output
 
 
@@ -70,7 +50,7 @@ def lobe_margins(true_curve, comp_curve):
     low = max(u_true[0], u_comp[0])
     high = min(u_true[-1], u_comp[-1])
     if high <= low:
-        raise CurveError("curves share no range along the diagonal")
+        raise WaveError("curves share no range along the diagonal")
     grid = np.linspace(low, high, 20001)
     gap = np.interp(grid, u_true, v_true) - np.interp(grid, u_comp, v_comp)
 
@@ -94,7 +74,7 @@ def main(argv):
         true_curve = read_curve(paths[0])
         comp_curve = read_curve(paths[1])
         q_high, q_low = lobe_margins(true_curve, comp_curve)
-    except CurveError as error:
+    except WaveError as error:
         print(f"butterfly: {error}", file=sys.stderr)
         return 1
     print(f"rsnm_q1_mv = {1000 * q_high:.2f}")

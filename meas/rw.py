@@ -14,6 +14,7 @@ import sys
 import numpy as np
 
 from meas.access import MissingEdge, access_time, level_at
+from meas.boost import boosts
 from meas.wavefile import WaveError, crossings, read
 
 CELL = re.compile(r"v\(x\w+\.xarr\.x(lo|up)\.xr(\d+)\.xc(\d+)\.q\)=\{([01])\*vdd\}")
@@ -81,7 +82,8 @@ def check(time, waves, memory):
                 half = "u" if address >= 8 else "l"
                 for bit in range(16):
                     line = f"xm.bl{half}{bit}" if not (data >> bit) & 1 else f"xm.blb{half}{bit}"
-                    figures["boost_mv"].append(1000.0 * float(np.min(waves[line][window])))
+                    lowest = boosts(time, waves[line][:, None], start, end)
+                    figures["boost_mv"].append(1000.0 * float(lowest[0]))
             continue
         expected = memory[address]
         worst = None

@@ -8,12 +8,11 @@ import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
-SCRIPT = ROOT / "meas" / "boost.py"
 
 
 def run(case, *options):
-    result = subprocess.run([sys.executable, str(SCRIPT), str(CASES / case), *options],
-                            capture_output=True, text=True)
+    result = subprocess.run([sys.executable, "-m", "meas.boost", str(CASES / case), *options],
+                            capture_output=True, text=True, cwd=ROOT)
     figures = {}
     for line in result.stdout.splitlines():
         name, value = line.split(" = ")

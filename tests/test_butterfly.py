@@ -7,14 +7,13 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-SCRIPT = ROOT / "meas" / "butterfly.py"
 CASES = ROOT / "tests" / "cases"
 
 
 def run(*paths, env=None):
     result = subprocess.run(
-        [sys.executable, str(SCRIPT), *map(str, paths)],
-        capture_output=True, text=True, env=env,
+        [sys.executable, "-m", "meas.butterfly", *map(str, paths)],
+        capture_output=True, text=True, env=env, cwd=ROOT,
     )
     figures = {}
     for line in result.stdout.splitlines():
