@@ -1,5 +1,6 @@
 * Write-bias start-up: supply ramp with RANGE low, and RANGE falling at full supply
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include macro/boosttiming.sp
 
 * supply ramp, 200 ns from 0 to VDD
 Vramp vramp 0 PWL(0 0 10n 0 210n {vdd})

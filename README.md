@@ -29,7 +29,47 @@ core sit between the halves, so every bitline carries eight cells.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (no block is drawn yet), from the sign-off run
+`signoff run -j 4 signoff/sram16x16.toml` of this commit's circuits, except the start-up row,
+whose bench was mended after that run and comes from `signoff sim ... startup` at every corner's
+check in CI. Rows marked unmet stand in `signoff/pending`.
+
+| row | specification | worst figure | where | status |
+|---|---|---|---|---|
+| read access, nominal range | at most 4.0 ns at 1.62 V | 2.14 ns | ss_cold | met |
+| read access, low range | at most 9.0 ns at 1.40 V | 3.15 ns | ss_cold | met |
+| boost at 1.40 V, low range | -150 to -300 mV | -198 mV (deepest -247 mV) | ff_hot (ss_cold) | met |
+| boost at 1.98 V, nominal range | no deeper than -100 mV | -48 mV | ss_cold | met |
+| read SNM, 40 samples, mean | at least 50 mV | 309.8 mV | fnsp_hot, 1.40 V | met |
+| read SNM, mean - 4 sigma | at least 50 mV | 273.3 mV (sigma 9.1 mV) | fnsp_hot, 1.40 V | met |
+| boosted write, 40 samples | at least 20 % of the pulse left | 90.7 % | snfp_cold, 1.40 V | met |
+| energy per 16-bit write | at most 7 pJ | 9.0 pJ | tt, 1.8 V | unmet |
+| writes and reads, tt | 0 errors | 0 | tt, 1.8 V | met |
+| writes and reads, nominal range | 0 errors | 0 | every corner, 1.62 and 1.98 V | met |
+| writes and reads, low range | 0 errors | 0 | every corner, 1.40 V | met |
+| Wbias start-up | at most 100 ns | 22.2 ns | ss_cold | met |
+| model against the core's boost | at most 25 mV | not built | | unmet |
+| self-test bench, reset test, flow | 0 failures, 0 unknowns, no violation, slack >= 0 | not built | | unmet |
+| stretch: boosted write at 1.30 V | at least 20 % | 91.1 % | ff_hot | met |
+| stretch: cell leakage | at most 1 nA per bit | 0.25 nA | ff_hot, 1.62 V | met |
+
+Rows of the project's own:
+
+| row | bound | worst figure | where |
+|---|---|---|---|
+| bitline split at SAE, every read and column, nominal range | at least 120 mV | 1311 mV | ff_hot, 1.62 V |
+| the same, low range | at least 120 mV | 1181 mV | ff_hot, 1.40 V |
+| sense-amplifier offset sigma, 40 samples | at most 10 mV | 6.1 mV | ss_cold, 1.40 V |
+| power-up with the cycle latch set, then writes and reads | 0 errors | 0 | tt |
+| core bench boost, flipping and non-flipping column | -150 to -300 mV | -203 to -253 mV | every corner, 1.40 V |
+
+The boost in the nominal range is a step rather than a slope in VDD (-32 to -37 mV at 1.62 V at
+most corners, -297 mV at ss_cold), which the model will need to follow; it is listed in
+`signoff/pending`.
+
+One `rw` run at ss_cold and 1.40 V took 4.3 CPU-minutes and one `wmargin` sample 1.1
+CPU-minutes (wall time of single-threaded ngspice runs, four at once on 8 cores). The whole
+sign-off run took 36 minutes of wall time with four runs at a time; CI runs five at a time.
 
 ## Tools
 
