@@ -34,8 +34,9 @@ First review
        bitlines; a gap between Nd's release and the plate edge lets the cells lift NBOOST.
      - Detector near Vtn and a replica-matched delay; the boost-replica edge cell is an
        ``rcell`` turned to fight the pull-down; Nd's release is tied to the plate edge.
-     - ``benches/core.sp`` prints the written bitlines and NBOOST at Nd's release at tt and
-       ss_cold, 1.40 V.
+     - ``benches/core.sp`` prints the written bitlines and NBOOST at Nd's release. At 1.40 V the
+       bitlines were at +27 mV (tt) and +14 mV (ss_cold) when the plate fell, and +39 mV at
+       ff_hot, which misses the 30 mV aim (core bench, schematic, outside the sign-off rows).
    * - DR-3
      - high
      - The kit's section "sf" is fast NMOS and slow PMOS, so the rows stood at the easiest
@@ -60,13 +61,15 @@ First review
      - The four-NFET stack's threshold moves about -90 mV per device from 0 C to 85 C; a knee
        set hot leaves too deep a boost at 1.98 V cold.
      - The knee is placed for the cold corners.
-     - ``rw`` boost_high at ss_cold and snfp_cold. The boost sweep make target is not built yet.
+     - ``rw`` boost_high: -48 mV at ss_cold, 1.98 V. The boost sweep make target is not built
+       yet, and the attenuation is a step in VDD (listed in ``signoff/pending``).
    * - DR-7
      - high
      - The benches as planned need about 400 core-minutes.
      - KLU, the kit's HSPICE-compatible parsing, a start from ``.ic`` without an operating
        point, and a short ``wmargin`` of one write cycle.
-     - The measured core-minutes in the README.
+     - The measured CPU-minutes in the README (4.3 for ``rw`` at ss_cold and 1.40 V, 1.1 for a
+       ``wmargin`` sample).
    * - DR-8
      - medium
      - Isolation on in writes and the output latch on the sense nodes let Q take the write data,
@@ -87,7 +90,8 @@ First review
      - The boosted load was under-budgeted, and a shared Nd could not hold NBOOST during the
        discharge.
      - Per-column load from the devices' junction areas; one Nd per column.
-     - ``benches/core.sp`` prints NBOOST during the bitline discharge.
+     - ``benches/core.sp`` prints NBOOST during the bitline discharge: 48 mV at tt and 1.40 V,
+       but 89 mV at tt and 1.98 V, over the 50 mV aim.
    * - DR-11
      - medium
      - The hardest write is at slow-NMOS fast-PMOS, 0 C, 1.98 V in the nominal range, where the

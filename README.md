@@ -71,6 +71,30 @@ One `rw` run at ss_cold and 1.40 V took 4.3 CPU-minutes and one `wmargin` sample
 CPU-minutes (wall time of single-threaded ngspice runs, four at once on 8 cores). The whole
 sign-off run took 36 minutes of wall time with four runs at a time; CI runs five at a time.
 
+## Operation
+
+A rising CLK with CEN low starts a cycle. The input flops take A, D and WEN, precharge is
+released, and one wordline rises together with the replica wordline. In a read the replica
+bitline fires the sense enable, the selected half's column latches resolve, and Q changes only
+then. In a write the write-assist core pulls the bitline to be written to ground, waits for the
+edge-cell replica bitline to reach ground, and then drops the plates of the boost capacitors. The
+cycle ends by itself (self-timed), and precharge returns before the next clock.
+
+| pin | direction | function |
+|---|---|---|
+| CLK | in | rising edge starts a cycle; the benches use 8 ns in the nominal range and 12 ns in the low range |
+| CEN | in | chip enable, active low, sampled at CLK rise |
+| WEN | in | 0 writes, 1 reads, sampled at CLK rise |
+| A[3:0] | in | word address; A3 selects the upper half |
+| D[15:0] | in | write data, sampled at CLK rise |
+| Q[15:0] | out | read data into 10 fF; holds through write and idle cycles |
+| RANGE | in | static: 0 for the nominal range (1.62 to 1.98 V), 1 for the low range (1.40 to 1.60 V) |
+| VDD, VSS | supply | one supply for the array and the periphery |
+
+After power-up, at least one clock with CEN high must come before the first access, because it
+clears the cycle latch whatever state it woke up in. RANGE must be low whenever VDD is above
+1.60 V, so VDD is lowered before RANGE rises and RANGE falls before VDD rises.
+
 ## Tools
 
 The project needs these tools on the machine, as they are installed on the `chip` machines:
