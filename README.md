@@ -29,10 +29,9 @@ core sit between the halves, so every bitline carries eight cells.
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), from the sign-off run
-`signoff run -j 4 signoff/sram16x16.toml` of this commit's circuits, except the start-up row,
-whose bench was mended after that run and comes from `signoff sim ... startup` at every corner's
-check in CI. Rows marked unmet stand in `signoff/pending`.
+Every figure below is from the schematic (no block is drawn yet), from the sign-off run that
+`.ci/run` made on a fresh clone of these circuits; `runs/signoff-table.md` holds that run's table.
+Rows marked unmet stand in `signoff/pending`.
 
 | row | specification | worst figure | where | status |
 |---|---|---|---|---|
@@ -69,7 +68,8 @@ most corners, -297 mV at ss_cold), which the model will need to follow; it is li
 
 One `rw` run at ss_cold and 1.40 V took 4.3 CPU-minutes and one `wmargin` sample 1.1
 CPU-minutes (wall time of single-threaded ngspice runs, four at once on 8 cores). The whole
-sign-off run took 36 minutes of wall time with four runs at a time; CI runs five at a time.
+sign-off run in CI took 24 minutes of wall time with five runs at a time on 8 cores and 24 GB
+(`JOBS` in the Makefile). On a 2-core machine it would take about 2.5 times as long.
 
 ## Operation
 
