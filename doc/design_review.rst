@@ -69,7 +69,7 @@ First review
      - KLU, the kit's HSPICE-compatible parsing, a start from ``.ic`` without an operating
        point, and a short ``wmargin`` of one write cycle.
      - The measured CPU-minutes in the README (4.3 for ``rw`` at ss_cold and 1.40 V, 1.1 for a
-       ``wmargin`` sample).
+       ``wmargin`` sample); the whole sign-off run in CI took 24 minutes on 8 cores.
    * - DR-8
      - medium
      - Isolation on in writes and the output latch on the sense nodes let Q take the write data,

@@ -38,8 +38,8 @@ XGN2 gy2 cyc VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=
 
 * precharge release: 34 precharge cells and 200 um of met2
 * Precharge returns once both CYC and WE are low. The write drivers turn off a few gates after
-* WE, so for about 0.1 ns precharge and the clamped bitline overlap; a bitline left floating
-* instead is kicked about 0.1 V below ground by the precharge gates' falling edge.
+* WE, so precharge and the clamped bitline overlap briefly; a bitline left floating instead is
+* kicked below ground by the precharge gates' falling edge.
 XPP0 py1 cyc VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XPP2 pc1 WE py1 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XPN0 pc1 cyc VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -64,7 +64,7 @@ XRN2 rx WENQ VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=
 XRP3 RDEN rdb VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 XRN3 RDEN rdb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
-* write enable: 17 write slices and 100 um of met2
+* write enable: the core's input buffer, the precharge gate and 100 um of met2
 XWP1 web cycd VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
 XWP2 web wenb VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
 XWN1 web cycd wx VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
