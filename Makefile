@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # A whole-macro run holds about 3.5 GB, so parallel runs are limited by memory as well as cores.
 JOBS ?= $(shell python3 -c "import os; gib = os.sysconf('SC_PAGE_SIZE') * os.sysconf('SC_PHYS_PAGES') / 2**30; print(max(1, min(os.cpu_count(), int(gib // 4))))")
 
-.PHONY: setup main test pytest signoff sim decks pattern16 clean
+.PHONY: setup main test pytest signoff sim decks pattern16 wmargin-nominal clean
 
 setup:
 	python3 -m pip install --no-cache-dir -q -r requirements.txt
@@ -37,6 +37,12 @@ pattern16: decks
 	python3 -m meas.record build/pattern16/spec/pattern16/tt/post.log runs/pattern16.md \
 	  "pattern16: 16 distinct words at tt" \
 	  "Schematic, bench pattern16 at tt (1.8 V, 27 C, RANGE low), made by make pattern16."
+
+# the write at the hardest corner of the nominal range, where the boost is attenuated
+wmargin-nominal: decks
+	mkdir -p runs
+	signoff sim -j $(JOBS) $(CONFIG) wmargin --corner snfp_cold --at vdd=1.62,1.98 --at lowrange=0 \
+	  --samples 40 --out build/wmargin-nominal 2>&1 | tee runs/wmargin-nominal.log
 
 clean:
 	rm -rf build

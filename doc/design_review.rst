@@ -97,8 +97,8 @@ First review
      - The hardest write is at slow-NMOS fast-PMOS, 0 C, 1.98 V in the nominal range, where the
        boost is capped at -100 mV.
      - Cell sized to write with no boost at all at that corner (cell bench, 40 samples).
-     - ``rw`` func_nom at snfp_cold, 1.98 V; the 40-sample ``wmargin`` crossing runs in the
-       nominal range are not run yet.
+     - ``rw`` func_nom at snfp_cold, 1.98 V; ``make wmargin-nominal`` (40 samples at snfp_cold,
+       1.62 and 1.98 V, RANGE low): at least 90.2 % of the pulse left (``runs/wmargin-nominal.md``).
    * - DR-12
      - low
      - VDD raised before RANGE falls gives a -340 mV boost at 1.98 V.
