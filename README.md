@@ -115,7 +115,8 @@ make test     # pytest, then `signoff run` on every configuration in signoff/ (w
 
 Other targets: `make sim BENCH=wmargin CORNER=snfp_cold AT=vdd=1.4,lowrange=1` runs one bench at one
 corner, `make decks` rewrites the generated whole-macro decks, and `make pattern16` writes and reads
-back all 16 words at the typical corner and records the result under `runs/`.
+back all 16 words at the typical corner and records the result under `runs/`, and
+`make wmargin-nominal` records the 40-sample write margin at snfp_cold in the nominal range.
 
 ## Repository
 
