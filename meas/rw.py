@@ -35,9 +35,9 @@ def initial_state(deck_text):
     return memory
 
 
-def word_at(time, waves, prefix, when, vdd):
+def word_at(time, waves, prefix, when, vdd, bits=16):
     value = 0
-    for bit in range(16):
+    for bit in range(bits):
         if level_at(time, waves[f"{prefix}{bit}"], when) > vdd / 2:
             value |= 1 << bit
     return value
@@ -67,7 +67,7 @@ def check(time, waves, memory):
         sample = start + 0.02e-9
         cen = level_at(time, waves["cen"], sample) > vdd / 2
         wen = level_at(time, waves["wen"], sample) > vdd / 2
-        address = sum((level_at(time, waves[f"a{k}"], sample) > vdd / 2) << k for k in range(4))
+        address = word_at(time, waves, "a", sample, vdd, bits=4)
         data = word_at(time, waves, "d", sample, vdd)
         window = (time > start) & (time <= end)
         if cen or not wen:
