@@ -1,9 +1,18 @@
 * Write-assist core with real half-bitline loads, one boosted write into row 8
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include macro/bitcell.sp
 .include macro/rcell.sp
 
 Vsupply vdd 0 {vdd}
+
+.subckt weakcell BL BLB WL VDD VSS
+XPGt BL WL q VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.55 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+XPDt q qb VSS VSS sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38
+XPUt q qb VDD VDD sky130_fd_pr__pfet_01v8 w=1.15 l=0.20 ad=0.3335 as=0.3335 pd=2.88 ps=2.88
+XPGc BLB WL qb VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.55 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+XPDc qb q VSS VSS sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38
+XPUc qb q VDD VDD sky130_fd_pr__pfet_01v8 w=1.15 l=0.20 ad=0.3335 as=0.3335 pd=2.88 ps=2.88
+.ends weakcell
 
 * inputs through kit buffers, 100 ps edges
 Vpchb pchb_src 0 PWL(0 0 1.00n 0 1.10n {vdd} 5.80n {vdd} 5.90n 0)
@@ -13,7 +22,6 @@ Vhsel hsel_src 0 {vdd}
 Vrange range_src 0 {lowrange*vdd}
 Xbpchb pchb_src 0 0 vdd vdd pchb sky130_fd_sc_hd__buf_2
 Xbwe we_src 0 0 vdd vdd we sky130_fd_sc_hd__buf_2
-Xbwl wl_src 0 0 vdd vdd wl sky130_fd_sc_hd__buf_2
 Xbhsel hsel_src 0 0 vdd vdd hsel sky130_fd_sc_hd__buf_2
 Xbrange range_src 0 0 vdd vdd range sky130_fd_sc_hd__buf_2
 Vone one 0 {vdd}
@@ -35,6 +43,10 @@ Xbwd14 one 0 0 vdd vdd wd14 sky130_fd_sc_hd__buf_2
 Xbwd15 one 0 0 vdd vdd wd15 sky130_fd_sc_hd__buf_2
 
 * wordline of row 8 and the replica wordline: 17 cells, 90 um of met1
+* It falls a few gates after WDONE, as the controller and the wordline driver make it.
+Xiwl wl_src 0 0 vdd vdd wl_srcb sky130_fd_sc_hd__inv_1
+Xgwl wl_srcb wdone 0 0 vdd vdd wl_go sky130_fd_sc_hd__nor2_1
+Xbwl wl_go 0 0 vdd vdd wl sky130_fd_sc_hd__buf_2
 Cwl wl 0 18f
 
 * array columns: 0 and 1 with all 16 cells, the others with the accessed cell and lumped pass gates
@@ -95,7 +107,8 @@ Cwc1l blbl1 0 4f
 xsa1 blu1 blbu1 bll1 blbl1 vdd vdd 0 sa1 sab1 vdd 0 senseamp
 
 * column 2
-xc2u0 blu2 blbu2 wl vdd 0 bitcell
+* accessed cell weakened: long pass gates and wide pull-ups, so it writes only with the assist
+xc2u0 blu2 blbu2 wl vdd 0 weakcell
 * the other 7 cells' pass gates, off, with the stored 1 on their far side
 XMj2ut blu2 0 vdd 0 sky130_fd_pr__nfet_01v8 w=3.85 l=0.25 ad=1.12 as=1.12 pd=11.76 ps=11.76
 XMj2uc blbu2 0 vdd 0 sky130_fd_pr__nfet_01v8 w=3.85 l=0.25 ad=1.12 as=1.12 pd=11.76 ps=11.76
@@ -412,6 +425,9 @@ xrw5 rblwb rblw 0 vdd 0 bitcell
 xrw6 rblwb rblw 0 vdd 0 bitcell
 xredge rblwb rblw wl vdd 0 rcell
 xprer rblw rblwb pchb vdd vdd prech
+* sense-amplifier isolation drains, as on every data half-bitline
+XMirblw rblw vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMirblwb rblwb vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 20 um of met1 on each half-bitline
 Cwtr rblw 0 4f
 Cwcr rblwb 0 4f
@@ -487,7 +503,7 @@ Xbdone wdone 0 0 vdd vdd wdone_out sky130_fd_sc_hd__buf_2
 .ic v(xrw6.q)=0 v(xrw6.qb)={vdd}
 .ic v(xredge.qb)={vdd} v(xredge.q)=0
 
-.save v(blu0) v(blu1) v(blbu2) v(blbu3) v(blu4) v(blu5) v(blbu6) v(blbu7) v(blu8) v(blu9) v(blbu10) v(blbu11) v(blu12) v(blu13) v(blbu14) v(blbu15) v(vdd) v(xcore.xtiming.det) v(xcore.xtiming.fire) v(xcore.xtiming.rd) v(xcore.wbias) v(rblw) v(wl) v(we) v(wdone) v(xcore.xslice0.nb) v(xcore.xslice1.nb) v(xcore.xslice0.ndg) v(xcore.plate) v(xcore.ws0) v(xc0u0.q) v(xc0u0.qb) v(xc2u0.q) v(xc2u0.qb)
+.save v(blu0) v(blu1) v(blbu2) v(blbu3) v(blu4) v(blu5) v(blbu6) v(blbu7) v(blu8) v(blu9) v(blbu10) v(blbu11) v(blu12) v(blu13) v(blbu14) v(blbu15) v(vdd) v(rblw) v(wl) v(we) v(wdone) v(xcore.xtiming.det) v(xcore.xtiming.fire) v(xcore.xtiming.rel) v(xcore.wbias) v(xcore.xslice0.nb) v(xcore.xslice2.nb) v(xcore.xslice0.ndg) v(xcore.plate) v(xcore.platel) v(xcore.ws0) v(xc0u0.q) v(xc0u0.qb) v(xc2u0.q) v(xc2u0.qb)
 .tran 10p 7.3n
 
 .control
@@ -497,39 +513,66 @@ run
 let half = 0.5 * v(vdd)[0]
 meas tran t_we when v(we)=$&half rise=1
 meas tran t_wl when v(wl)=$&half rise=1
+meas tran t_wlf when v(wl)=$&half fall=1
 meas tran t_done when v(wdone)=$&half rise=1
+meas tran t_plate when v(xcore.plate)=$&half fall=1
+meas tran t_release when v(xcore.ws0)=$&half rise=1
 let edge = 0.9 * v(vdd)[0]
 meas tran t_edge when v(xcore.plate)=$&edge fall=1
 meas tran bl0_at_edge find v(blu0) at=$&t_edge
-meas tran bl1_at_edge find v(blu1) at=$&t_edge
+meas tran bl2_at_edge find v(blbu2) at=$&t_edge
 meas tran nb0_at_edge find v(xcore.xslice0.nb) at=$&t_edge
 meas tran replica_at_edge find v(rblw) at=$&t_edge
 let low = 0.1 * v(vdd)[0]
 meas tran t_bl0_low when v(blu0)=$&low fall=1
 meas tran nb0_peak max v(xcore.xslice0.nb) from=$&t_we to=$&t_bl0_low
 meas tran t_flip0 when v(xc0u0.q)=v(xc0u0.qb) cross=1
+* The weak cell needs the full boost, so it may not flip in the nominal range.
+let t_flip2 = 0
 meas tran t_flip2 when v(xc2u0.q)=v(xc2u0.qb) cross=1
+meas tran bl2_min min v(blbu2) from=$&t_we to=5.6n
+let bl2_half = 0.5 * bl2_min
+meas tran t_bl2_in when v(blbu2)=$&bl2_half fall=1
+meas tran t_bl2_out when v(blbu2)=$&bl2_half rise=1
+meas tran wbias_idle find v(xcore.wbias) at=$&t_we
+meas tran wbias_max max v(xcore.wbias) from=$&t_we to=5.6n
+meas tran wbias_min min v(xcore.wbias) from=$&t_we to=5.6n
 let t_wdone_ns = (t_done - t_we) * 1e9
-meas tran ndg0_at_edge find v(xcore.xslice0.ndg) at=$&t_edge
-let ndg0_edge_mv = ndg0_at_edge * 1000
+let plate_lag_ns = (t_plate - t_bl0_low) * 1e9
+let release_lag_ns = (t_release - t_plate) * 1e9
 let bl0_edge_mv = bl0_at_edge * 1000
-let bl1_edge_mv = bl1_at_edge * 1000
+let weak_edge_mv = bl2_at_edge * 1000
 let nb0_edge_mv = nb0_at_edge * 1000
 let replica_edge_mv = replica_at_edge * 1000
 let nb_discharge_mv = nb0_peak * 1000
 let t_flip0_ns = (t_flip0 - t_wl) * 1e9
-let t_flip2_ns = (t_flip2 - t_wl) * 1e9
+let weak_width_ns = (t_bl2_out - t_bl2_in) * 1e9
+let wbias_mv = wbias_idle * 1000
+let wbias_swing_mv = (wbias_max - wbias_min) * 1000
 echo "t_wdone_ns = $&t_wdone_ns"
-echo "ndg0_edge_mv = $&ndg0_edge_mv"
+echo "plate_lag_ns = $&plate_lag_ns"
+echo "release_lag_ns = $&release_lag_ns"
 echo "bl0_edge_mv = $&bl0_edge_mv"
-echo "bl1_edge_mv = $&bl1_edge_mv"
+echo "weak_edge_mv = $&weak_edge_mv"
 echo "nb0_edge_mv = $&nb0_edge_mv"
 echo "replica_edge_mv = $&replica_edge_mv"
 echo "nb_discharge_mv = $&nb_discharge_mv"
 echo "t_flip0_ns = $&t_flip0_ns"
-echo "t_flip2_ns = $&t_flip2_ns"
-wrdata written.txt v(blu0) v(blu1) v(blbu2) v(blbu3) v(blu4) v(blu5) v(blbu6) v(blbu7) v(blu8) v(blu9) v(blbu10) v(blbu11) v(blu12) v(blu13) v(blbu14) v(blbu15)
+if t_flip2 > 0
+  meas tran bl2_after max v(blbu2) from=$&t_flip2 to=$&t_wlf
+  let t_flip2_ns = (t_flip2 - t_wl) * 1e9
+  let weak_left_pct = 100 * (t_wlf - t_flip2) / (t_wlf - t_wl)
+  let weak_after_mv = bl2_after * 1000
+  echo "t_flip2_ns = $&t_flip2_ns"
+  echo "weak_left_pct = $&weak_left_pct"
+  echo "weak_after_mv = $&weak_after_mv"
+end
+echo "weak_width_ns = $&weak_width_ns"
+echo "wbias_mv = $&wbias_mv"
+echo "wbias_swing_mv = $&wbias_swing_mv"
+wrdata written.txt v(blu0) v(blu1) v(blbu3) v(blu4) v(blu5) v(blbu6) v(blbu7) v(blu8) v(blu9) v(blbu10) v(blbu11) v(blu12) v(blu13) v(blbu14) v(blbu15)
+wrdata weak.txt v(blbu2)
 wrdata replica.txt v(rblw)
-wrdata debug.txt v(wl) v(we) v(wdone) v(xcore.xslice0.nb) v(xcore.xslice1.nb) v(xcore.xslice0.ndg) v(xcore.plate) v(xcore.ws0) v(xc0u0.q) v(xc0u0.qb) v(blu0) v(blu1) v(rblw) v(xcore.xtiming.rd) v(xcore.wbias)
+wrdata debug.txt v(wl) v(we) v(wdone) v(xcore.xslice0.nb) v(xcore.xslice2.nb) v(xcore.xslice0.ndg) v(xcore.plate) v(xcore.platel) v(xcore.ws0) v(xc2u0.q) v(xc2u0.qb) v(blu0) v(blbu2) v(rblw) v(xcore.xtiming.rel) v(xcore.wbias) v(xcore.xtiming.fire)
 .endc
 .end
