@@ -20,7 +20,7 @@ test: setup pytest signoff
 pytest:
 	python3 -m pytest -q tests
 
-signoff: decks
+signoff: decks layout
 	@set -e; for config in $(CONFIGS); do signoff run -j $(JOBS) $$config; done
 
 # one bench at one corner, e.g. make sim BENCH=wmargin CORNER=snfp_cold AT=vdd=1.4,lowrange=1
@@ -46,3 +46,46 @@ wmargin-nominal: decks
 
 clean:
 	rm -rf build
+
+# Recorded sweeps through signoff sim. Tables go to build/sweep-work unless a recorded run
+# gives RECORD=runs.
+RECORD ?= build/sweep-work
+SWEEP_WORK := build/sweep-work
+SWEEP_JOBS ?= 2
+SWEEP_CORNERS ?= tt ss_cold ff_hot snfp_cold fnsp_hot
+BOOST_LOW ?= 1.30 1.34 1.38 1.40 1.42 1.46 1.50 1.54 1.58
+BOOST_NOMINAL ?= 1.62 1.66 1.70 1.74 1.78 1.82 1.86 1.90 1.94 1.98
+MISMATCH_BENCH ?= core_mc
+MISMATCH_SAMPLES ?= 40
+PERIOD_STEPS ?= 5
+PERIOD_CONDITIONS ?= tt:1.80:0:2.0:8.0 ss_cold:1.62:0:2.0:8.0 ss_cold:1.40:1:4.0:12.0
+CROSS_BENCHES ?= core rsnm saoffset startup rw
+
+.PHONY: boost-sweep core-mismatch min-period crossings
+
+boost-sweep:
+	python3 -m meas.boost_sweep --corners "$(SWEEP_CORNERS)" --low "$(BOOST_LOW)" --nominal "$(BOOST_NOMINAL)" \
+	  --jobs $(SWEEP_JOBS) --work $(SWEEP_WORK)/boost-sweep --record $(RECORD)
+
+core-mismatch:
+	python3 -m meas.core_mismatch --bench $(MISMATCH_BENCH) --corners "$(SWEEP_CORNERS)" \
+	  --samples $(MISMATCH_SAMPLES) --jobs $(SWEEP_JOBS) --work $(SWEEP_WORK)/core-mismatch --record $(RECORD)
+
+min-period: decks
+	python3 -m meas.min_period --conditions "$(PERIOD_CONDITIONS)" --steps $(PERIOD_STEPS) \
+	  --jobs $(SWEEP_JOBS) --work $(SWEEP_WORK)/min-period --record $(RECORD)
+
+crossings: decks
+	python3 -m meas.crossings --benches "$(CROSS_BENCHES)" --jobs $(SWEEP_JOBS) \
+	  --work $(SWEEP_WORK)/crossings --record $(RECORD)
+
+# Layout of the write-assist core, drawn by klayout.db from its SPICE netlist (macro/wa_core.sp and the blocks).
+PYTHON_EXE ?= python3
+
+.PHONY: layout layout-png
+
+layout:
+	$(PYTHON_EXE) layout/wa_core.py build/gds/wa_core.gds
+
+layout-png: layout
+	$(PYTHON_EXE) layout/wa_core.py build/gds/wa_core.gds --png doc/wa_core_layout.png

@@ -24,7 +24,4 @@ XMPoutr PLATEL RANGE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 
 XMNoutl PLATEL gn outl_s VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMNoutr outl_s RANGE VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* plate lines: 17 slices, about 90 um of met3 each
-Cwire PLATE VSS 18f
-Cwirel PLATEL VSS 18f
 .ends plate
