@@ -503,7 +503,7 @@ Xbdone wdone 0 0 vdd vdd wdone_out sky130_fd_sc_hd__buf_2
 .ic v(xrw6.q)=0 v(xrw6.qb)={vdd}
 .ic v(xredge.qb)={vdd} v(xredge.q)=0
 
-.save v(blu0) v(blu1) v(blbu2) v(blbu3) v(blu4) v(blu5) v(blbu6) v(blbu7) v(blu8) v(blu9) v(blbu10) v(blbu11) v(blu12) v(blu13) v(blbu14) v(blbu15) v(vdd) v(rblw) v(wl) v(we) v(wdone) v(xcore.xtiming_det) v(xcore.xtiming_fire) v(xcore.xtiming_rel) v(xcore.wbias) v(xcore.xslice0_nb) v(xcore.xslice2_nb) v(xcore.xslice0_ndg) v(xcore.plate) v(xcore.platel) v(xcore.ws0) v(xc0u0.q) v(xc0u0.qb) v(xc2u0.q) v(xc2u0.qb)
+.save v(blu0) v(blu1) v(blbu2) v(blbu3) v(blu4) v(blu5) v(blbu6) v(blbu7) v(blu8) v(blu9) v(blbu10) v(blbu11) v(blu12) v(blu13) v(blbu14) v(blbu15) v(vdd) v(rblw) v(wl) v(we) v(wdone) v(xcore.xtiming.det) v(xcore.xtiming.fire) v(xcore.xtiming.rel) v(xcore.wbias) v(xcore.xslice0.nb) v(xcore.xslice2.nb) v(xcore.xslice0.ndg) v(xcore.plate) v(xcore.platel) v(xcore.ws0) v(xc0u0.q) v(xc0u0.qb) v(xc2u0.q) v(xc2u0.qb)
 .tran 10p 7.3n
 
 .control
@@ -521,11 +521,11 @@ let edge = 0.9 * v(vdd)[0]
 meas tran t_edge when v(xcore.plate)=$&edge fall=1
 meas tran bl0_at_edge find v(blu0) at=$&t_edge
 meas tran bl2_at_edge find v(blbu2) at=$&t_edge
-meas tran nb0_at_edge find v(xcore.xslice0_nb) at=$&t_edge
+meas tran nb0_at_edge find v(xcore.xslice0.nb) at=$&t_edge
 meas tran replica_at_edge find v(rblw) at=$&t_edge
 let low = 0.1 * v(vdd)[0]
 meas tran t_bl0_low when v(blu0)=$&low fall=1
-meas tran nb0_peak max v(xcore.xslice0_nb) from=$&t_we to=$&t_bl0_low
+meas tran nb0_peak max v(xcore.xslice0.nb) from=$&t_we to=$&t_bl0_low
 meas tran t_flip0 when v(xc0u0.q)=v(xc0u0.qb) cross=1
 * The weak cell needs the full boost, so it may not flip in the nominal range.
 let t_flip2 = 0
@@ -573,6 +573,6 @@ echo "wbias_swing_mv = $&wbias_swing_mv"
 wrdata written.txt v(blu0) v(blu1) v(blbu3) v(blu4) v(blu5) v(blbu6) v(blbu7) v(blu8) v(blu9) v(blbu10) v(blbu11) v(blu12) v(blu13) v(blbu14) v(blbu15)
 wrdata weak.txt v(blbu2)
 wrdata replica.txt v(rblw)
-wrdata debug.txt v(wl) v(we) v(wdone) v(xcore.xslice0_nb) v(xcore.xslice2_nb) v(xcore.xslice0_ndg) v(xcore.plate) v(xcore.platel) v(xcore.ws0) v(xc2u0.q) v(xc2u0.qb) v(blu0) v(blbu2) v(rblw) v(xcore.xtiming_rel) v(xcore.wbias) v(xcore.xtiming_fire)
+wrdata debug.txt v(wl) v(we) v(wdone) v(xcore.xslice0.nb) v(xcore.xslice2.nb) v(xcore.xslice0.ndg) v(xcore.plate) v(xcore.platel) v(xcore.ws0) v(xc2u0.q) v(xc2u0.qb) v(blu0) v(blbu2) v(rblw) v(xcore.xtiming.rel) v(xcore.wbias) v(xcore.xtiming.fire)
 .endc
 .end

@@ -112,9 +112,12 @@ XMNst2 st2 rangeb st1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.12
 XMNst1 st1 st1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNmir wbn st1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * reference, off in the low range; what the stack's mirror leaves of it flows in the wbn diode
-XMPref wbn RANGE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPref wbn RANGE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNdio wbn wbn VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * turned round onto the PMOS diode that biases the release stage
 XMNcp WBIAS wbn VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPdp WBIAS WBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* a long pull-up holds WBIAS at VDD once the stack takes the whole reference, so that the
+* node settles within nanoseconds instead of creeping up through the diode's subthreshold
+XMPpu WBIAS VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends boosttiming
