@@ -4,13 +4,18 @@
 Run `python3 benches/gen_decks.py` after changing a sequence or an internal node name;
 the decks it writes are committed beside it.
 """
+import os
+import sys
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 WORD = 0x5A5A
 MASK = 0xFFFF
+# The decks keep $PDK_ROOT unexpanded: ngspice 45 and signoff both expand it, so a deck
+# written here runs on any machine with the kit.
+STANDARD_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 INCLUDES = [
-    "/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice",
+    "$PDK_ROOT/" + STANDARD_CELLS,
     "macro/sram16x16.sp",
     "macro/array.sp",
     "macro/bitcell.sp",
@@ -112,6 +117,9 @@ class Deck:
         for start in range(0, len(flops), 4):
             lines.append(" ".join([".ic"] + [f"v(xm.{flop}.s)=0 v(xm.{flop}.sb)={{vdd}}" for flop in flops[start:start + 4]]))
         lines.append(".ic v(xm.xfw.s)={vdd} v(xm.xfw.sb)=0")
+        # The release bias starts off, at VDD, which it leaves within nanoseconds; from 0 V the
+        # first writes would see the full low-range boost in the nominal range.
+        lines.append(".ic v(xm.xwa.wbias)={vdd}")
         for column in range(16):
             lines.append(" ".join([".ic"] + [f"v(xm.{line}{column})={self.bitlines}" for line in ("blu", "blbu", "bll", "blbl")]))
         return lines
@@ -133,10 +141,14 @@ def bitline_vectors():
     return names
 
 
+def sense_vectors():
+    return [f"xm.sa{k}" for k in range(16)] + [f"xm.sab{k}" for k in range(16)]
+
+
 def rw_deck(title, build):
     deck = Deck(title, "{8n+4n*lowrange}")
     build(deck)
-    vectors = pin_vectors() + [f"q{k}" for k in range(16)] + ["xm.sae"] + bitline_vectors()
+    vectors = pin_vectors() + [f"q{k}" for k in range(16)] + ["xm.sae"] + sense_vectors() + bitline_vectors()
     return deck.render(vectors, waves_control("rw.txt", vectors))
 
 
@@ -182,7 +194,7 @@ def powerup_deck():
     deck.write(15, WORD)
     deck.read(0)
     deck.read(15)
-    vectors = pin_vectors() + [f"q{k}" for k in range(16)] + ["xm.sae"] + bitline_vectors()
+    vectors = pin_vectors() + [f"q{k}" for k in range(16)] + ["xm.sae"] + sense_vectors() + bitline_vectors()
     return deck.render(vectors, waves_control("rw.txt", vectors))
 
 
@@ -217,7 +229,17 @@ def energy_deck():
     return deck.render(["vdd", "i(vdd)"], control)
 
 
+def check_kit():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        sys.exit("gen_decks: PDK_ROOT is not set; it must name the folder that holds sky130A")
+    cells = Path(root) / STANDARD_CELLS
+    if not cells.is_file():
+        sys.exit(f"gen_decks: no standard cells at {cells}; check PDK_ROOT")
+
+
 def main():
+    check_kit()
     decks = {
         "rw.sp": rw_deck("rw: complementary words at addresses 0 and 15, written and read back", rw_sequence),
         "pattern16.sp": rw_deck("pattern16: 16 distinct words written and read back", pattern_sequence),

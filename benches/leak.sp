@@ -1,5 +1,5 @@
 * Idle leakage of one half-array, per bit
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/macro/bitcell.sp
 
 * separate supplies so that the drivers' own leakage is left out

@@ -1,5 +1,5 @@
 * readcol: one data column and the read-replica column, read of each half
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include macro/bitcell.sp
 .include macro/rcell.sp
 

@@ -1,5 +1,5 @@
 * saoffset: sense-amplifier input offset by bisection over the bitline split
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include macro/bitcell.sp
 .include macro/rcell.sp
 
@@ -60,31 +60,39 @@ Cq q 0 12f
 .ic v(xu6.q)=0 v(xu6.qb)={vdd} v(xu7.q)={vdd} v(xu7.qb)=0
 .ic v(xol.m)=0 v(xol.mb)={vdd} v(q)=0
 
-.save v(sa) v(sab)
+.save v(sa) v(sab) v(sae) v(vdd)
 
 * Bisection over +-100 mV, 12 steps. The amplifier's mismatch draw stays fixed across
-* alterparam and reset, so every step sees the same sample.
+* alterparam and reset, so every step sees the same sample. The offset is then read where the
+* latch sees it, as the split of SA and SAB when SAE starts to rise, as rw reads its split.
 .control
 let low = -0.1
 let high = 0.1
+let sense_low = -0.1
+let sense_high = 0.1
 let step = 0
 while step lt 12
   let middle = (low + high)/2
   alterparam split = $&middle
   reset
   tran 2p 2n
+  let level = 0.1*v(vdd)[0]
+  let sense = v(sa) - v(sab)
+  meas tran sense_at find sense when v(sae)=$&level rise=1
   let last = length(v(sa)) - 1
   let decision = v(sa)[last] - v(sab)[last]
   if decision gt 0
     let high = middle
+    let sense_high = sense_at
   else
     let low = middle
+    let sense_low = sense_at
   end
   destroy all
   let step = step + 1
 end
-let offset_mv = 1000*(low + high)/2
-let pinned = (abs(offset_mv) gt 99)
+let offset_mv = 1000*(sense_low + sense_high)/2
+let pinned = (abs(1000*(low + high)/2) gt 99)
 echo "offset_mv = $&offset_mv"
 echo "offset_pinned = $&pinned"
 .endc

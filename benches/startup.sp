@@ -1,5 +1,5 @@
 * Write-bias start-up: supply ramp with RANGE low, and RANGE falling at full supply
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include macro/boosttiming.sp
 
 * supply ramp, 200 ns from 0 to VDD

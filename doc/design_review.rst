@@ -148,3 +148,119 @@ Second set of cases
      - The cycle flop samples not-CEN at every clock rise and is cleared by the end of the
        cycle, so one idle clock (CEN high) clears it; the datasheet must ask for that clock.
      - The power-up bench is not built yet.
+
+Review of the first circuit
+---------------------------
+
+The landed schematic was read again at its worst corners, with short runs of the core bench on
+patched copies. The rows below record what changed. Figures are from the schematic core bench
+(``benches/core.sp``, run through ``signoff sim``) unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R3-1
+     - high
+     - The plate fell 1.4 ns after the bitline reached ground and Nd clamped again 0.2 ns later,
+       from two unrelated inverter chains, so typical cells had flipped before the boost.
+     - A fire latch set by the replica detector and cleared by WE; the plate command, Nd's
+       release and Nd's clamp all start from it. The plate now falls 0.54 to 0.91 ns after the
+       written bitline reaches 10 % of VDD at 1.40 V, and Nd clamps again five long-channel
+       stages after the plate command.
+     - ``core.weak_width_ns`` (0.18 ns at ff_hot to 0.62 ns at ss_cold, 1.40 V). The
+       unselected-cell disturb bench is not written (``disturb_bench`` in the pending list).
+   * - R3-2
+     - high
+     - A weakened cell wrote with or without the assist, and a cell still fighting at the plate
+       edge lifted its own boost out of the window.
+     - A bench-only weak cell (pass gates 0.55/0.55 um, pull-ups 1.15/0.20 um), which does not
+       write without the boost at tt, snfp_cold and ff_hot; Cboost raised to 25 fF in the low
+       range; Nd released ahead of the plate by two more plate-command stages.
+     - Own rows core_weak_boost (-156 to -288 mV), core_weak_left (at least 63 %) and
+       core_weak_held (at most -4.5 mV), every corner, 1.40 V.
+   * - R3-3
+     - high
+     - The release was a current comparator, so the nominal range had a step at ss_cold and no
+       attenuation elsewhere.
+     - A release stage starved by a mirror of the reference current less the stack's current,
+       with a floor device, onto a small skewed inverter. At 1.62 V the boost is -181, -203 and
+       -178 mV at tt, ss_cold and snfp_cold, and at 1.98 V about -21 mV everywhere. The change
+       lies within 0.2 V of VDD at each corner, and at ff_hot and fnsp_hot the residual grows by
+       2 mV from 1.62 to 1.80 V.
+     - Own rows core_boost_nom_low_edge, core_boost_nom_high_edge, core_order_180 and
+       core_order_198 (missed at ff_hot and fnsp_hot, listed as ``boost_order``).
+   * - R3-4
+     - high
+     - Write energy 9.0 pJ against 7 pJ.
+     - Split boost capacitor (9 fF fired in the low range only), no current fight in the
+       timing, dummy plates on VSS. See ``doc/notes/energy-write.md``.
+     - write_energy, still missed (pending).
+   * - R3-5
+     - medium
+     - The boost replica ran ahead of the data bitlines.
+     - The replica half-bitline carries the isolation drains of a data half-bitline; dummy
+       capacitors at both ends of the slice row.
+     - ``core.bl0_edge_mv``: +11 to +29 mV at 1.40 V, +36 mV at tt 1.62 V, so the 30 mV aim is
+       missed by 6 mV there.
+   * - R3-7
+     - low
+     - NBOOST rose to 89 mV at 1.98 V while 16 bitlines discharged through Nd.
+     - Not mended. The rise only slows the last part of the discharge, and the detector trips
+       on the replica, which sees the same rise, so the written bitlines are still at -5 to
+       +36 mV when the plate falls. Nd's gate is at VDD then and no device sees more stress.
+     - ``core.nb_discharge_mv``: 42 to 64 mV at 1.40 V, 88 mV at tt 1.98 V.
+   * - R3-8
+     - low
+     - Decks named the kit's standard cells by a fixed path.
+     - Every deck includes them through ``$PDK_ROOT``.
+     - Any machine with ``PDK_ROOT`` set.
+   * - R3-9
+     - low
+     - The shortest working clock was not recorded.
+     - ``make min-period`` bisects the ``rw`` clock period in a fixed number of steps.
+     - Not run on this design (``min_period`` in the pending list).
+   * - R3-10
+     - high
+     - Holding Nd off until the wordline fell left a fighting column floating, and the replica's
+       fighter would fire the plate again.
+     - The fire command is latched until WE falls, and Nd clamps again a bounded time after the
+       plate.
+     - core_weak_held.
+   * - R3-11
+     - high
+     - One knee cannot meet a -250 to -80 mV row at 1.62 V at every corner and the locked 1.98 V
+       row at ss_cold.
+     - The 1.62 V row holds at tt and the cold corners only; the order rows hold everywhere.
+     - core_boost_nom_low_edge, core_order_180, core_order_198.
+   * - R3-12
+     - medium
+     - A few fF from the plate to WBIAS would upset the release bias.
+     - WBIAS is drawn beside the timing devices between VSS tracks, away from the plate and
+       WS0 lines (2.9 fF to VSS, 0.6 fF to VDD, none to the plate or WS0 in the extraction).
+     - ``core.wbias_swing_mv``: 0.5 to 0.8 mV on the schematic; not yet run on the extracted
+       core.
+   * - R3-13
+     - medium
+     - The energy candidates would be eaten by what the new work adds.
+     - Dummy capacitor plates on VSS; the extra capacitance is fired in the low range only.
+     - write_energy.
+   * - R3-14
+     - medium
+     - 40 samples at every corner and both supplies would take CI past 30 minutes.
+     - Mismatch rows at the corners that bound each window (ss_cold and ff_hot at 1.40 V,
+       ss_cold at 1.98 V); the other corners are in ``make core-mismatch``. The short variant
+       of the core bench is not written yet, so these rows run the whole bench.
+     - CI's wall time in the README.
+
+The drawn core passes KLayout's and Magic's DRC and matches its schematic, but its wiring
+(WEI 117 fF, SU, SUB, SL, SLB 68 to 115 fF, WS0 62 fF, every slice's NBOOST 19 fF) is several
+times what the schematic's drivers were sized for. At tt and 1.40 V the extracted core fires the
+plate at 4.45 ns, 1.5 ns later than the schematic, even with drivers two to three times larger,
+and its clamp does not return before WE falls. Until the core is resized for the drawn loads
+the macro's benches use the core's schematic (``wa_core_in_macro`` in the pending list).

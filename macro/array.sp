@@ -54,9 +54,9 @@ XO6 RBLWB RBLW VSS VDD VSS rcell
 XO7 RBLWB RBLW VSS VDD VSS rcell
 .ends boostreplica
 
-.subckt array WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 RWL BLU0 BLBU0 BLL0 BLBL0 BLU1 BLBU1 BLL1 BLBL1 BLU2 BLBU2 BLL2 BLBL2 BLU3 BLBU3 BLL3 BLBL3 BLU4 BLBU4 BLL4 BLBL4 BLU5 BLBU5 BLL5 BLBL5 BLU6 BLBU6 BLL6 BLBL6 BLU7 BLBU7 BLL7 BLBL7 BLU8 BLBU8 BLL8 BLBL8 BLU9 BLBU9 BLL9 BLBL9 BLU10 BLBU10 BLL10 BLBL10 BLU11 BLBU11 BLL11 BLBL11 BLU12 BLBU12 BLL12 BLBL12 BLU13 BLBU13 BLL13 BLBL13 BLU14 BLBU14 BLL14 BLBL14 BLU15 BLBU15 BLL15 BLBL15 RBLR RBLRB RBLW RBLWB VDD VSS
+.subckt array WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 RWLR RWLW BLU0 BLBU0 BLL0 BLBL0 BLU1 BLBU1 BLL1 BLBL1 BLU2 BLBU2 BLL2 BLBL2 BLU3 BLBU3 BLL3 BLBL3 BLU4 BLBU4 BLL4 BLBL4 BLU5 BLBU5 BLL5 BLBL5 BLU6 BLBU6 BLL6 BLBL6 BLU7 BLBU7 BLL7 BLBL7 BLU8 BLBU8 BLL8 BLBL8 BLU9 BLBU9 BLL9 BLBL9 BLU10 BLBU10 BLL10 BLBL10 BLU11 BLBU11 BLL11 BLBL11 BLU12 BLBU12 BLL12 BLBL12 BLU13 BLBU13 BLL13 BLBL13 BLU14 BLBU14 BLL14 BLBL14 BLU15 BLBU15 BLL15 BLBL15 RBLR RBLRB RBLW RBLWB VDD VSS
 XLO WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 BLL0 BLBL0 BLL1 BLBL1 BLL2 BLBL2 BLL3 BLBL3 BLL4 BLBL4 BLL5 BLBL5 BLL6 BLBL6 BLL7 BLBL7 BLL8 BLBL8 BLL9 BLBL9 BLL10 BLBL10 BLL11 BLBL11 BLL12 BLBL12 BLL13 BLBL13 BLL14 BLBL14 BLL15 BLBL15 VDD VSS halfarray
 XUP WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 BLU0 BLBU0 BLU1 BLBU1 BLU2 BLBU2 BLU3 BLBU3 BLU4 BLBU4 BLU5 BLBU5 BLU6 BLBU6 BLU7 BLBU7 BLU8 BLBU8 BLU9 BLBU9 BLU10 BLBU10 BLU11 BLBU11 BLU12 BLBU12 BLU13 BLBU13 BLU14 BLBU14 BLU15 BLBU15 VDD VSS halfarray
-XRR RWL RBLR RBLRB VDD VSS readreplica
-XBR RWL RBLW RBLWB VDD VSS boostreplica
+XRR RWLR RBLR RBLRB VDD VSS readreplica
+XBR RWLW RBLW RBLWB VDD VSS boostreplica
 .ends array

@@ -1,5 +1,5 @@
 * self-timed cycle controller
-.subckt ctrl CLK CEN WENQ HSEL SAE WDONE CLKI PCHB WLEN WE RDEN ISOUB ISOLB VDD VSS
+.subckt ctrl CLK CEN WENQ HSEL SAE WDONE CLKI PCHBU PCHBL PCHBR WLEN WE RDEN ISOUB ISOLB VDD VSS
 * clock buffer: 21 input flops and 150 um of met2
 XCP0 ck0b CLK VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 XCN0 ck0b CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
@@ -36,17 +36,40 @@ XGP2 s1 CLKI gy1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=
 XGN1 s1 ckb gy2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XGN2 gy2 cyc VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* precharge release: 34 precharge cells and 200 um of met2
+* precharge release
 * Precharge returns once both CYC and WE are low. The write drivers turn off a few gates after
 * WE, so precharge and the clamped bitline overlap briefly; a bitline left floating instead is
 * kicked below ground by the precharge gates' falling edge.
-XPP0 py1 cyc VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XPP2 pc1 WE py1 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XPN0 pc1 cyc VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPN2 pc1 WE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPP1 PCHB pc1 VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XPN1 PCHB pc1 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-CWPC PCHB VSS 40f
+XPP0 py1 cyc VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPP2 pc1 WE py1 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPN0 pc1 cyc VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XPN2 pc1 WE VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+CWPC1 pc1 VSS 6f
+
+* half select for the precharge lines
+XHP hselb HSEL VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XHN hselb HSEL VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XHP2 hseld hselb VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XHN2 hseld hselb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+
+* Only the accessed half's precharge is released. The other half stays precharged through the
+* cycle, which also holds its bitlines against the boosted segment devices in a write.
+* PCHBU = nor(pc1, hselb): 16 precharge cells and 100 um of met2
+XUPP1 pu1 hselb VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XUPP2 PCHBU pc1 pu1 VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XUPN1 PCHBU pc1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XUPN2 PCHBU hselb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+CWPCU PCHBU VSS 20f
+* PCHBL = nor(pc1, hseld)
+XLPP1 pl1 hseld VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XLPP2 PCHBL pc1 pl1 VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XLPN1 PCHBL pc1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLPN2 PCHBL hseld VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+CWPCL PCHBL VSS 20f
+* PCHBR, every cycle: the two replica columns' precharge and 20 um of met2
+XRPP PCHBR pc1 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XRPN PCHBR pc1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+CWPCR PCHBR VSS 4f
 
 * cyc settled against the read/write flop
 XDP1 cd1 cyc VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
@@ -97,8 +120,6 @@ XLN7 WLEN wlenb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.
 CWWL WLEN VSS 24f
 
 * isolation of the selected half, read cycles only, off once SAE fires
-XHP hselb HSEL VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XHN hselb HSEL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XAP saeb SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XAN saeb SAE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XUP1 iu1 RDEN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26

@@ -1,7 +1,7 @@
 * llaves-sram 16 x 16 macro
 
 .subckt sram16x16 CLK CEN WEN A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 RANGE VDD VSS
-XCTRL CLK CEN WENQ HSEL SAE WDONE CLKI PCHB WLEN WE RDEN ISOUB ISOLB VDD VSS ctrl
+XCTRL CLK CEN WENQ HSEL SAE WDONE CLKI PCHBU PCHBL PCHBR WLEN WE RDEN ISOUB ISOLB VDD VSS ctrl
 
 * input flops; A3 is the half select
 XFA0 A0 CLKI A0Q VDD VSS inreg
@@ -44,7 +44,10 @@ XWL12 P0 R3 WLEN WL12 VDD VSS wldriver
 XWL13 P1 R3 WLEN WL13 VDD VSS wldriver
 XWL14 P2 R3 WLEN WL14 VDD VSS wldriver
 XWL15 P3 R3 WLEN WL15 VDD VSS wldriver
-XWLR VDD VDD WLEN RWL VDD VSS wldriver
+* Each replica wordline fires only in the cycles that use its column, so a write does not
+* discharge the read replica, nor a read the boost replica.
+XWLRR RDEN VDD WLEN RWLR VDD VSS wldriver
+XWLRW WE VDD WLEN RWLW VDD VSS wldriver
 * 90 um of met1 on each wordline
 CWL0 WL0 VSS 18f
 CWL1 WL1 VSS 18f
@@ -62,10 +65,11 @@ CWL12 WL12 VSS 18f
 CWL13 WL13 VSS 18f
 CWL14 WL14 VSS 18f
 CWL15 WL15 VSS 18f
-* the replica wordline is as long as a data wordline
-CWLR RWL VSS 18f
+* the replica wordlines are as long as a data wordline
+CWLRR RWLR VSS 18f
+CWLRW RWLW VSS 18f
 
-XARR WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 RWL BLU0 BLBU0 BLL0 BLBL0 BLU1 BLBU1 BLL1 BLBL1 BLU2 BLBU2 BLL2 BLBL2 BLU3 BLBU3 BLL3 BLBL3 BLU4 BLBU4 BLL4 BLBL4 BLU5 BLBU5 BLL5 BLBL5 BLU6 BLBU6 BLL6 BLBL6 BLU7 BLBU7 BLL7 BLBL7 BLU8 BLBU8 BLL8 BLBL8 BLU9 BLBU9 BLL9 BLBL9 BLU10 BLBU10 BLL10 BLBL10 BLU11 BLBU11 BLL11 BLBL11 BLU12 BLBU12 BLL12 BLBL12 BLU13 BLBU13 BLL13 BLBL13 BLU14 BLBU14 BLL14 BLBL14 BLU15 BLBU15 BLL15 BLBL15 RBLR RBLRB RBLW RBLWB VDD VSS array
+XARR WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 RWLR RWLW BLU0 BLBU0 BLL0 BLBL0 BLU1 BLBU1 BLL1 BLBL1 BLU2 BLBU2 BLL2 BLBL2 BLU3 BLBU3 BLL3 BLBL3 BLU4 BLBU4 BLL4 BLBL4 BLU5 BLBU5 BLL5 BLBL5 BLU6 BLBU6 BLL6 BLBL6 BLU7 BLBU7 BLL7 BLBL7 BLU8 BLBU8 BLL8 BLBL8 BLU9 BLBU9 BLL9 BLBL9 BLU10 BLBU10 BLL10 BLBL10 BLU11 BLBU11 BLL11 BLBL11 BLU12 BLBU12 BLL12 BLBL12 BLU13 BLBU13 BLL13 BLBL13 BLU14 BLBU14 BLL14 BLBL14 BLU15 BLBU15 BLL15 BLBL15 RBLR RBLRB RBLW RBLWB VDD VSS array
 * 20 um of met1 on each half-bitline
 CWBLU0 BLU0 VSS 4f
 CWBLBU0 BLBU0 VSS 4f
@@ -137,40 +141,43 @@ CWRBLW RBLW VSS 4f
 CWRBLWB RBLWB VSS 4f
 
 * precharge source VPRE is VDD for now
-XPU0 BLU0 BLBU0 PCHB VDD VDD prech
-XPL0 BLL0 BLBL0 PCHB VDD VDD prech
-XPU1 BLU1 BLBU1 PCHB VDD VDD prech
-XPL1 BLL1 BLBL1 PCHB VDD VDD prech
-XPU2 BLU2 BLBU2 PCHB VDD VDD prech
-XPL2 BLL2 BLBL2 PCHB VDD VDD prech
-XPU3 BLU3 BLBU3 PCHB VDD VDD prech
-XPL3 BLL3 BLBL3 PCHB VDD VDD prech
-XPU4 BLU4 BLBU4 PCHB VDD VDD prech
-XPL4 BLL4 BLBL4 PCHB VDD VDD prech
-XPU5 BLU5 BLBU5 PCHB VDD VDD prech
-XPL5 BLL5 BLBL5 PCHB VDD VDD prech
-XPU6 BLU6 BLBU6 PCHB VDD VDD prech
-XPL6 BLL6 BLBL6 PCHB VDD VDD prech
-XPU7 BLU7 BLBU7 PCHB VDD VDD prech
-XPL7 BLL7 BLBL7 PCHB VDD VDD prech
-XPU8 BLU8 BLBU8 PCHB VDD VDD prech
-XPL8 BLL8 BLBL8 PCHB VDD VDD prech
-XPU9 BLU9 BLBU9 PCHB VDD VDD prech
-XPL9 BLL9 BLBL9 PCHB VDD VDD prech
-XPU10 BLU10 BLBU10 PCHB VDD VDD prech
-XPL10 BLL10 BLBL10 PCHB VDD VDD prech
-XPU11 BLU11 BLBU11 PCHB VDD VDD prech
-XPL11 BLL11 BLBL11 PCHB VDD VDD prech
-XPU12 BLU12 BLBU12 PCHB VDD VDD prech
-XPL12 BLL12 BLBL12 PCHB VDD VDD prech
-XPU13 BLU13 BLBU13 PCHB VDD VDD prech
-XPL13 BLL13 BLBL13 PCHB VDD VDD prech
-XPU14 BLU14 BLBU14 PCHB VDD VDD prech
-XPL14 BLL14 BLBL14 PCHB VDD VDD prech
-XPU15 BLU15 BLBU15 PCHB VDD VDD prech
-XPL15 BLL15 BLBL15 PCHB VDD VDD prech
-XPRR RBLR RBLRB PCHB VDD VDD prech
-XPRW RBLW RBLWB PCHB VDD VDD prech
+XPU0 BLU0 BLBU0 PCHBU VDD VDD prech
+XPL0 BLL0 BLBL0 PCHBL VDD VDD prech
+XPU1 BLU1 BLBU1 PCHBU VDD VDD prech
+XPL1 BLL1 BLBL1 PCHBL VDD VDD prech
+XPU2 BLU2 BLBU2 PCHBU VDD VDD prech
+XPL2 BLL2 BLBL2 PCHBL VDD VDD prech
+XPU3 BLU3 BLBU3 PCHBU VDD VDD prech
+XPL3 BLL3 BLBL3 PCHBL VDD VDD prech
+XPU4 BLU4 BLBU4 PCHBU VDD VDD prech
+XPL4 BLL4 BLBL4 PCHBL VDD VDD prech
+XPU5 BLU5 BLBU5 PCHBU VDD VDD prech
+XPL5 BLL5 BLBL5 PCHBL VDD VDD prech
+XPU6 BLU6 BLBU6 PCHBU VDD VDD prech
+XPL6 BLL6 BLBL6 PCHBL VDD VDD prech
+XPU7 BLU7 BLBU7 PCHBU VDD VDD prech
+XPL7 BLL7 BLBL7 PCHBL VDD VDD prech
+XPU8 BLU8 BLBU8 PCHBU VDD VDD prech
+XPL8 BLL8 BLBL8 PCHBL VDD VDD prech
+XPU9 BLU9 BLBU9 PCHBU VDD VDD prech
+XPL9 BLL9 BLBL9 PCHBL VDD VDD prech
+XPU10 BLU10 BLBU10 PCHBU VDD VDD prech
+XPL10 BLL10 BLBL10 PCHBL VDD VDD prech
+XPU11 BLU11 BLBU11 PCHBU VDD VDD prech
+XPL11 BLL11 BLBL11 PCHBL VDD VDD prech
+XPU12 BLU12 BLBU12 PCHBU VDD VDD prech
+XPL12 BLL12 BLBL12 PCHBL VDD VDD prech
+XPU13 BLU13 BLBU13 PCHBU VDD VDD prech
+XPL13 BLL13 BLBL13 PCHBL VDD VDD prech
+XPU14 BLU14 BLBU14 PCHBU VDD VDD prech
+XPL14 BLL14 BLBL14 PCHBL VDD VDD prech
+XPU15 BLU15 BLBU15 PCHBU VDD VDD prech
+XPL15 BLL15 BLBL15 PCHBL VDD VDD prech
+XPRR RBLR RBLRB PCHBR VDD VDD prech
+XPRW RBLW RBLWB PCHBR VDD VDD prech
+* RBLW carries an isolation device's drain, held off as in a write, so that it is loaded
+* exactly as a data half-bitline and does not run ahead of them.
+XMIRW RBLW VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * sensing
 XSA0 BLU0 BLBU0 BLL0 BLBL0 ISOUB ISOLB SAE SA0 SAB0 VDD VSS senseamp

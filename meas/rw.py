@@ -4,8 +4,8 @@ The reference starts from the deck's own .ic lines for the cells and from Q at t
 clock edge, follows the pins sampled at each clock rise, and expects every read to leave the
 addressed word on Q.
 Figures: t_access_ns (each read; a read whose expected edge is missing prints the cycle
-length, a bound it has not met), split_mv (smallest bitline split at SAE, signed by the
-data), boost_mv (lowest level of each written bitline), errors.
+length, a bound it has not met), split_mv (smallest split of the sense nodes SA and SAB as
+SAE starts to rise, signed by the data), boost_mv (lowest level of each written bitline), errors.
 """
 import os
 import re
@@ -17,6 +17,9 @@ from meas.access import MissingEdge, access_time, level_at
 from meas.boost import boosts
 from meas.wavefile import WaveError, crossings, read
 
+# The split is taken as SAE passes this fraction of VDD, before the latch's tail conducts, so
+# it holds no regeneration.
+SAE_START = 0.1
 CELL = re.compile(r"v\(x\w+\.xarr\.x(lo|up)\.xr(\d+)\.xc(\d+)\.q\)=\{([01])\*vdd\}")
 
 
@@ -102,16 +105,15 @@ def check(time, waves, memory):
         got = word_at(time, waves, "q", end - 0.05e-9, vdd)
         errors += bin(got ^ expected).count("1")
         q_state = got
-        fired = crossings(time, waves["xm.sae"], vdd / 2, 1)
+        fired = crossings(time, waves["xm.sae"], SAE_START * vdd, 1)
         fired = fired[(fired > start) & (fired < end)]
         if len(fired) == 0:
             errors += 16
             continue
-        half = "u" if address >= 8 else "l"
         splits = []
         for bit in range(16):
-            true = level_at(time, waves[f"xm.bl{half}{bit}"], fired[0])
-            comp = level_at(time, waves[f"xm.blb{half}{bit}"], fired[0])
+            true = level_at(time, waves[f"xm.sa{bit}"], fired[0])
+            comp = level_at(time, waves[f"xm.sab{bit}"], fired[0])
             splits.append((true - comp) if (expected >> bit) & 1 else (comp - true))
         figures["split_mv"].append(1000.0 * min(splits))
     return figures, errors
@@ -124,6 +126,7 @@ def main():
             memory = initial_state(handle.read())
         need = ["clk", "cen", "wen", "xm.sae"] + [f"a{k}" for k in range(4)]
         need += [f"d{k}" for k in range(16)] + [f"q{k}" for k in range(16)]
+        need += [f"xm.sa{k}" for k in range(16)] + [f"xm.sab{k}" for k in range(16)]
         time, waves = read(os.path.join(folder, "rw.txt"), need=need)
         figures, errors = check(time, waves, memory)
     except (OSError, WaveError) as error:

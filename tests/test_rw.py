@@ -11,6 +11,7 @@ START = 2e-9
 WORD = 0x5A5A
 ACCESS = 2.5e-9
 SPLIT = 0.2
+SENSE_SPLIT = 0.15
 
 
 def ic_lines(memory, q_start):
@@ -27,7 +28,8 @@ def ic_lines(memory, q_start):
     return "\n".join(lines) + "\n"
 
 
-def synthesize(cycles, memory, q_start, dip=-0.2, access=ACCESS, skip_toggle=None, write_glitch=False):
+def synthesize(cycles, memory, q_start, dip=-0.2, access=ACCESS, skip_toggle=None, write_glitch=False,
+               regenerate=False):
     """Waves of an ideal macro running cycles: ("w", address, data), ("r", address) or ("i",)."""
     time = np.arange(0, START + len(cycles) * PERIOD + 0.5e-9, 5e-12)
     clock_phase = ((time - START) % PERIOD) < PERIOD / 2
@@ -35,6 +37,7 @@ def synthesize(cycles, memory, q_start, dip=-0.2, access=ACCESS, skip_toggle=Non
     pins = {name: np.zeros_like(time) for name in ["cen", "wen"] + [f"a{k}" for k in range(4)] + [f"d{k}" for k in range(16)]}
     outputs = {f"q{k}": np.full_like(time, VDD * ((q_start >> k) & 1)) for k in range(16)}
     lines = {f"xm.{kind}{half}{k}": np.full_like(time, VDD) for kind in ("bl", "blb") for half in "ul" for k in range(16)}
+    sense = {f"xm.{kind}{k}": np.full_like(time, VDD) for kind in ("sa", "sab") for k in range(16)}
     sae = np.zeros_like(time)
     memory = dict(memory)
     for index, cycle in enumerate(cycles):
@@ -63,9 +66,16 @@ def synthesize(cycles, memory, q_start, dip=-0.2, access=ACCESS, skip_toggle=Non
         elif cycle[0] == "r":
             value = memory[address]
             sae[(time > begin + 1e-9) & (time < begin + 2.5e-9)] = VDD
+            if regenerate:
+                rising = (time > begin + 1e-9) & (time < begin + 1.5e-9)
+                sae[rising] = VDD * (time[rising] - begin - 1e-9) / 0.5e-9
             for k in range(16):
                 low = f"xm.blb{half}{k}" if (value >> k) & 1 else f"xm.bl{half}{k}"
                 lines[low][(time > begin + 0.5e-9) & (time < begin + 3e-9)] = VDD - SPLIT
+                node = f"xm.sab{k}" if (value >> k) & 1 else f"xm.sa{k}"
+                sense[node][(time > begin + 0.5e-9) & (time < begin + 3e-9)] = VDD - SENSE_SPLIT
+                if regenerate:
+                    sense[node][(time > begin + 1.1e-9) & (time < begin + 3e-9)] = 0.0
                 if (index, k) == skip_toggle:
                     continue
                 outputs[f"q{k}"][time > begin + access] = VDD * ((value >> k) & 1)
@@ -73,6 +83,7 @@ def synthesize(cycles, memory, q_start, dip=-0.2, access=ACCESS, skip_toggle=Non
     waves.update(outputs)
     waves["xm.sae"] = sae
     waves.update(lines)
+    waves.update(sense)
     return time, waves
 
 
@@ -87,9 +98,25 @@ def test_clean_run():
     figures, errors = rw.check(time, waves, dict(MEMORY))
     assert errors == 0
     assert figures["t_access_ns"] == pytest.approx([2.5, 2.5], abs=0.01)
-    assert figures["split_mv"] == pytest.approx([200, 200], abs=1)
+    assert figures["split_mv"] == pytest.approx([150, 150], abs=1)
     assert len(figures["boost_mv"]) == 16
     assert min(figures["boost_mv"]) == pytest.approx(-200, abs=1)
+
+
+def test_split_is_signed_by_the_data():
+    time, waves = synthesize(SEQUENCE, MEMORY, WORD)
+    # Swap the sense nodes of bit 2, as if the latch saw the wrong side.
+    waves["xm.sa2"], waves["xm.sab2"] = waves["xm.sab2"], waves["xm.sa2"]
+    figures, _ = rw.check(time, waves, dict(MEMORY))
+    assert figures["split_mv"] == pytest.approx([-150, -150], abs=1)
+
+
+def test_split_is_taken_as_sae_starts():
+    # SAE ramps over 0.5 ns and the latch then pulls the low sense node to ground; the figure
+    # must be the split before that.
+    time, waves = synthesize(SEQUENCE, MEMORY, WORD, regenerate=True)
+    figures, _ = rw.check(time, waves, dict(MEMORY))
+    assert figures["split_mv"] == pytest.approx([150, 150], abs=1)
 
 
 def test_boost_depth_and_sign():

@@ -1,7 +1,7 @@
 # Write energy above the limit
 
-The specification allows 7 pJ for a 16-bit write at tt, 1.8 V. The `energy` bench reads 9.0 pJ
-(schematic). Attempts so far:
+The specification allows 7 pJ for a 16-bit write at tt, 1.8 V. The `energy` bench read 9.0 pJ
+(schematic) before the attempts below. Attempts so far:
 
 1. Precharge came back on while the write drivers were still on. Holding it off until WE falls
    took the figure from 12.98 to 9.0 pJ (`ctrl-precharge-overlap.md`).
@@ -26,3 +26,65 @@ boost. Candidates for the next attempts: precharge and PCHB only in the accessed
 0.3 pJ), lighter select, WS0 and write-enable lines in the boost timing, no read-replica
 discharge in write cycles, and a plate swing that shrinks in the nominal range instead of a
 full swing that Nd throws away.
+
+2. The write-assist core was rebuilt: the boost capacitor is split so that only 16 of its 25 fF
+   swing in the nominal range (the 9 fF part is held at VDD there), the boost timing lost its two
+   long inverter chains and the `rd` current fight, and Nd's release is a starved stage with no
+   DC path. The first bias generator for that stage drew about 60 uA from VDD at 1.8 V, which
+   read 9.53 pJ (energy bench, tt, schematic, with the periphery as it stood). Its currents were
+   then cut by four (stack devices 0.42 um, reference 0.42/4 um, mirror diode 0.42/1.6 um), which
+   read 9.46 pJ on the same bench. No block breakdown was made of this attempt.
+
+## Periphery attempts
+
+Attempts 3 and 4 work on the periphery only. The write-assist core was being changed at the same
+time, so each run is compared block by block rather than by its total. The per-block figures
+come from a copy of the run's deck under `build/` with a 0 V source in the supply of each
+block of `sram16x16`, charge integrated over the write cycle (2 to 10 ns) and multiplied by
+1.8 V. In that copy the reference run (the circuits as they were before attempt 2) reads
+9.06 pJ against 9.00 pJ without the sources.
+
+3. Precharge per half and gated replica wordlines. PCHB is split into PCHBU and PCHBL, each the
+   NOR of the old precharge command and the half select, so only the accessed half's 16
+   precharge cells are released and restored. The two replica columns get their own line
+   (PCHBR), released in every cycle. The replica wordline is split in two: RWLR fires only in
+   reads (gated by RDEN), so the read replica no longer discharges in a write, and RWLW fires
+   only in writes (gated by WE), so the boost replica does not discharge RBLWB in a read.
+   RBLW also carries the isolation dummy of R3-5. The `energy` run at tt, 1.8 V (schematic)
+   read 9.33 pJ, with the core at 4.84 pJ instead of 4.45 pJ from its own concurrent changes.
+   The periphery fell from 4.61 to 4.50 pJ, only 0.11 pJ, because the precharge gates are a
+   smaller load than expected (about 5 fF a cell).
+4. Input flops on one local clock inverter. Each of the 21 flops had two local inverters and
+   now takes CLK itself and one local inverse, which removes one inverter's switched charge
+   from every flop in every cycle. The `energy` run at tt, 1.8 V (schematic) read 9.07 pJ, and
+   the idle current, clock running, fell from 59.0 to 43.7 uA.
+
+Block breakdown, pJ, tt, 1.8 V, schematic:
+
+| block | before | attempt 3 |
+|---|---|---|
+| wa_core | 4.45 | 4.84 |
+| ctrl (clock buffer, precharge lines, WE, WLEN, delay chains) | 1.64 | 1.55 |
+| precharge of the written half | 1.08 | 1.10 |
+| precharge of the other half | 0.00 | 0.00 |
+| input flops | 0.76 | 0.77 |
+| array | 0.37 | 0.37 |
+| precharge of the boost replica | 0.30 | 0.34 |
+| wordline drivers | 0.21 | 0.21 |
+| replica wordline drivers | 0.15 | 0.13 |
+| precharge of the read replica and the SAE detector | 0.07 | 0.00 |
+| rest (decoder, sense amplifiers, output latches) | 0.01 | 0.01 |
+| total | 9.06 | 9.33 |
+
+The runs were `signoff sim signoff/sram16x16.toml energy --corner tt` into
+`build/energy-work/e0` (before), `a2e1` (attempt 3) and `a3e1` (attempt 4). The patched copy
+of the attempt-4 deck did not finish in ngspice (with or without KLU, over 6 minutes against
+50 s for the deck itself), so attempt 4 has no block breakdown yet. Its total is 0.26 pJ below
+attempt 3, and the idle cycle, which holds no write, fell by 0.22 pJ, so nearly all of the
+change is the flops' clocking.
+
+The boost replica's precharge costs five times a data bitline's (0.34 against 0.07 pJ). The
+replica slice keeps pulling RBLW for a while after PCHBR returns, and the end of that pull is
+set inside the core, which has no port for it. Most of what is left in the periphery is the
+written half's bitline swing (about 20 fF a bitline, taken to ground and back), which a write
+needs. So the row can only be met together with the core's own savings.
