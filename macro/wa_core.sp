@@ -27,8 +27,8 @@ Xslice14 BLU14 BLBU14 BLL14 BLBL14 WD14 wei su sub sl slb ws0 plate platel VDD V
 Xslice15 BLU15 BLBU15 BLL15 BLBL15 WD15 wei su sub sl slb ws0 plate platel VDD VSS wdslice
 
 * dummy capacitors at both ends of the slice row, plates on VSS
-XCBD0 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=2.85 l=2.85
-XCBD1 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=2.85 l=2.85
+XCBD0 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24
+XCBD1 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24
 
 * The replica slice always writes 0 through its upper segment, so it pulls RBLW.
 Xreplica RBLW RBLWB VDD VDD VSS wei VDD VSS VSS VDD ws0 plate platel VDD VSS wdslice

@@ -16,10 +16,10 @@ XMBC c gbc nb VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=
 * 5 um, so that when it is still on through the plate edge the boost is held near -50 mV at 1.98 V
 XMND nb ndg VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * Cboost in two parts against about 70 fF of boosted load (half-bitline, T, NBOOST, junctions
-* and the gates that follow NBOOST): 16 fF on PLATE fires in both ranges, 9 fF on PLATEL in the
+* and the gates that follow NBOOST): 10 fF on PLATE fires in both ranges, 15 fF on PLATEL in the
 * low range only, so the nominal range swings less charge that Nd then throws away
-XCB nb PLATE sky130_fd_pr__cap_mim_m3_1 w=2.85 l=2.85
-XCBL nb PLATEL sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15
+XCB nb PLATE sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24
+XCBL nb PLATEL sky130_fd_pr__cap_mim_m3_1 w=2.7 l=2.7
 
 * local decode
 XMPwd wdb WD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

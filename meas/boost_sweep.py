@@ -118,7 +118,7 @@ def main(argv=None):
         out = work / f"lowrange{lowrange}"
         text = ""
         try:
-            text = sweep.simulate(sweep.CONFIG, [BENCH], corners, out, jobs=args.jobs, log=log,
+            text = sweep.simulate(sweep.CONFIG, [BENCH], corners, out, samples=0, jobs=args.jobs, log=log,
                                   at=[("vdd", supplies), ("lowrange", [lowrange])])
         except sweep.SweepError as error:
             print(f"boost-sweep: {error}", file=sys.stderr)

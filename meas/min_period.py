@@ -57,7 +57,7 @@ def run_trial(condition, period_ns, work, deck_text, post, jobs):
     config = trial_config(folder, deck_text, period_ns, post)
     log = folder / "signoff.log"
     log.write_text("")
-    text = sweep.simulate(config, [TRIAL_BENCH], [condition.corner], folder / "out", jobs=jobs, log=log,
+    text = sweep.simulate(config, [TRIAL_BENCH], [condition.corner], folder / "out", samples=0, jobs=jobs, log=log,
                           at=[("vdd", [condition.vdd]), ("lowrange", [condition.lowrange])])
     condition.log += text
     runs = sweep.collect(folder / "out", TRIAL_BENCH, [condition.corner], text, has_post=True)

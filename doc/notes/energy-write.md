@@ -88,3 +88,16 @@ replica slice keeps pulling RBLW for a while after PCHBR returns, and the end of
 set inside the core, which has no port for it. Most of what is left in the periphery is the
 written half's bitline swing (about 20 fF a bitline, taken to ground and back), which a write
 needs. So the row can only be met together with the core's own savings.
+
+5. Of the 25 fF of Cboost per column, 10 fF now sit on PLATE (both ranges) and 15 fF on PLATEL
+   (low range only), against 16 and 9 fF before, and PLATEL's pull-down was widened to 24 um so
+   that the low-range edge stays hard. The plate line that swings at 1.8 V carries about 170 fF
+   instead of 270 fF. The boost at 1.62 V in the nominal range is now -122 to -145 mV at tt,
+   ss_cold and snfp_cold (core bench). This read 8.76 pJ (energy bench, tt, schematic, with the
+   periphery of attempt 4), 0.36 pJ below the same deck before it. The idle current, 44.5 uA,
+   is mostly the periphery's (the core alone draws 4.9 uA at tt, 1.8 V in a standalone deck),
+   and costs 0.64 pJ of every 8 ns write cycle.
+
+The row stays pending at 8.76 pJ after five recorded attempts. What remains large is the written
+half's bitline restore, the boost-replica precharge, the plate swing that Nd throws away in the
+nominal range, and the idle current.
