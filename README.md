@@ -95,6 +95,30 @@ After power-up, at least one clock with CEN high must come before the first acce
 clears the cycle latch whatever state it woke up in. RANGE must be low whenever VDD is above
 1.60 V, so VDD is lowered before RANGE rises and RANGE falls before VDD rises.
 
+## Write assist
+
+Each column has its own boost node (NBOOST), a pull-down Nd that holds it at ground, and a
+boost capacitor in two parts. A write pulls the selected half-bitline to ground through the
+segment device, the bit switch and Nd. A replica column, loaded like a data half-bitline and
+held in a fighting state by its edge cell, shows when the bitlines have reached ground. Its
+detector sets a fire latch that stays set until WE falls, and every later edge starts from that
+latch:
+
+| edge | path from the latch | low range | nominal range |
+|---|---|---|---|
+| Nd released | a release stage that a bias current pulls up, then the WS0 line and each slice's gate driver | full current, ahead of the plate | current falls as VDD rises, so the release slips behind the plate edge |
+| plate falls | four inverters, WS1B and the plate drivers | both plate lines, hard edge | PLATE only (10 fF a column), about 0.3 ns edge; PLATEL (15 fF) is held at VDD |
+| Nd clamps again | five long-channel stages after WS1B | holds the bitline at ground until the wordline falls | the same |
+| WDONE | two stages after the clamp | ends the write | the same |
+
+The bias for the release stage is a reference current less a mirror of a four-NFET stack's
+current, turned onto a PMOS diode (WBIAS). The stack conducts once VDD clears a threshold, so
+above its knee the release current drops to a floor and Nd drains most of the kick. On the
+schematic core bench the boost is about -120 to -145 mV at 1.62 V at tt and the cold corners and
+about -16 mV at 1.98 V everywhere, against -230 to -300 mV at 1.40 V in the low range. The
+knee is steep, so most of that change happens within 0.2 V of VDD
+(`doc/notes/wacore-attenuation-order.md`).
+
 ## Tools
 
 The project needs these tools on the machine, as they are installed on the `chip` machines:
@@ -104,7 +128,8 @@ The project needs these tools on the machine, as they are installed on the `chip
 | `signoff` | the project's sign-off; only SIGNOFF PASS on its last line is signed off (SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`) |
 | ngspice 45 | every bench |
 | SKY130A under `$PDK_ROOT` | device models and the kit buffer `sky130_fd_sc_hd__buf_2` used by the benches |
-| Python 3 with numpy and pytest | measurements and their tests (`requirements.txt`, installed by `make setup`) |
+| Python 3 with numpy, matplotlib and pytest | measurements, sweep tables and plots, and their tests (`requirements.txt`, installed by `make setup`) |
+| KLayout's Python module (`$PYTHON_EXE`) | `layout/wa_core.py`, which draws the write-assist core |
 
 ## Commands
 
@@ -113,19 +138,31 @@ make main     # the typical-corner rw run: writes and reads at 1.8, 1.62, 1.98 a
 make test     # pytest, then `signoff run` on every configuration in signoff/ (what .ci/run calls)
 ```
 
-Other targets: `make sim BENCH=wmargin CORNER=snfp_cold AT=vdd=1.4,lowrange=1` runs one bench at one
-corner, `make decks` rewrites the generated whole-macro decks, and `make pattern16` writes and reads
-back all 16 words at the typical corner and records the result under `runs/`, and
-`make wmargin-nominal` records the 40-sample write margin at snfp_cold in the nominal range.
+Other targets:
+
+| target | what it does |
+|---|---|
+| `make sim BENCH=wmargin CORNER=snfp_cold AT=vdd=1.4,lowrange=1` | one bench at one corner |
+| `make decks` | rewrites the generated whole-macro decks |
+| `make layout`, `make layout-png` | draws the write-assist core into `build/gds/wa_core.gds`, and its picture `doc/wa_core_layout.png` |
+| `make pattern16` | writes and reads back all 16 words at tt, recorded under `runs/` |
+| `make wmargin-nominal` | the 40-sample write margin at snfp_cold in the nominal range |
+| `make boost-sweep` | the core bench from 1.30 to 1.98 V at every corner, a table and a plot |
+| `make crossings` | each block's shortest bench at the crossings outside the locked corners |
+| `make core-mismatch` | the core bench with 40 mismatch samples at every corner, 1.40 and 1.98 V |
+| `make min-period` | the shortest clock at which `rw` has no error, by a fixed number of bisection steps |
+
+The last four write to `build/sweep-work/` unless `RECORD=runs` is given, and record failures too.
 
 ## Repository
 
 | folder | content |
 |---|---|
 | `macro/` | one block per file, each a SPICE subcircuit; `sram16x16.sp` is the top and `array.sp` the array hierarchy |
+| `layout/` | `wa_core.py`, the klayout.db script that draws the write-assist core from its netlist |
 | `benches/` | ngspice testbenches; `gen_decks.py` writes the whole-macro decks (`rw`, `wmargin`, `energy`, `powerup`, `pattern16`) |
 | `meas/` | Python measurements run after the benches |
-| `tests/` | pytest tests of the measurements, with their inputs in `tests/cases/` |
-| `signoff/` | the sign-off configuration, the locked limits and `pending` |
+| `tests/` | pytest tests of the measurements, with their inputs in `tests/cases/`; planted faults in `tests/faults/` |
+| `signoff/` | the two sign-off configurations (`sram16x16.toml` for the macro, `wa_core.toml` for the drawn core), their locked limits and `pending` |
 | `doc/` | `design_review.rst` and the design notes in `notes/` |
 | `runs/` | results recorded by make targets |
