@@ -16,3 +16,7 @@ On the hot side the residual itself grows with VDD by about 2 mV for each 0.18 V
 drains a kick that grows with the plate swing. Attempt 1 is kept: it misses only at ff_hot and
 fnsp_hot, by 2.1 and 2.5 mV. A gentler release law (a bias whose knee rests on one threshold
 device) or a nominal-range plate edge that slows as VDD rises would be the next attempts.
+
+After 6 fF of Cboost moved to the low-range plate line (energy attempt 5) the same bench reads
+-13.4, -15.3 and -16.4 mV at ff_hot and -13.1, -15.2 and -16.6 mV at fnsp_hot, so the misses are
+1.8 and 2.1 mV.
