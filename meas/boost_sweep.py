@@ -2,7 +2,6 @@
 import argparse
 import math
 import sys
-from pathlib import Path
 
 import matplotlib
 
@@ -105,11 +104,7 @@ def main(argv=None):
 
     config = sweep.load_config()
     corners = args.corners.replace(",", " ").split()
-    work, record = Path(args.work), Path(args.record)
-    work.mkdir(parents=True, exist_ok=True)
-    record.mkdir(parents=True, exist_ok=True)
-    log = record / "boost-sweep.log"
-    log.write_text("")
+    work, record, log = sweep.folders(args, "boost-sweep")
 
     runs, points = [], []
     for lowrange, supplies in ((1, sweep.volts(args.low)), (0, sweep.volts(args.nominal))):

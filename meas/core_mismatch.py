@@ -1,7 +1,6 @@
 """Boost of every mismatch sample of the core bench at both supply edges, as a table for runs/."""
 import argparse
 import sys
-from pathlib import Path
 
 from meas import sweep
 
@@ -30,10 +29,7 @@ def main(argv=None):
 
     config = sweep.load_config()
     corners = args.corners.replace(",", " ").split()
-    work, record = Path(args.work), Path(args.record)
-    record.mkdir(parents=True, exist_ok=True)
-    log = record / "core-mismatch.log"
-    log.write_text("")
+    work, record, log = sweep.folders(args, "core-mismatch")
 
     summary, samples, failed = [], [], 0
     for vdd, lowrange, row in POINTS:

@@ -174,6 +174,16 @@ def merge(into, data):
             into.setdefault(key, value)
 
 
+def folders(args, name):
+    """The run's work and record folders, made, and its emptied signoff log."""
+    work, record = Path(args.work), Path(args.record)
+    work.mkdir(parents=True, exist_ok=True)
+    record.mkdir(parents=True, exist_ok=True)
+    log = record / f"{name}.log"
+    log.write_text("")
+    return work, record, log
+
+
 def load_config(path=CONFIG):
     """The configuration with its includes merged, lists of tables joined."""
     data = tomllib.loads(Path(path).read_text())
