@@ -252,6 +252,13 @@ def block(layout, name, mos, *, group=GROUP, end=(), start=(), x_start=0, bus_le
             cell.box("diff", x, 0, col + 145, w)
             elements.append((x, col + 145, "nsdm" if kind == "n" else "psdm"))
             x = col + 145 + GAP
+            # A chain longer than the tap pitch (a long-channel device) gets a tap on its far side too.
+            if col + 145 - tapped > TAP_EVERY:
+                tapped = x
+                terminals.append((x + 205, body, sd_column(cell, x + 205, height)))
+                cell.box("tap", x, 0, x + 410, height)
+                elements.append((x, x + 410, "nsdm" if kind == "p" else "psdm"))
+                x += 410 + GAP
         x -= GAP
         if kind == "p":
             cell.box("nwell", first - 180, -180, x + 180, height + 180)
