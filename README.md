@@ -29,47 +29,66 @@ core sit between the halves, so every bitline carries eight cells.
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), from the sign-off run that
-`.ci/run` made on a fresh clone of these circuits; `runs/signoff-table.md` holds that run's table.
-Rows marked unmet stand in `signoff/pending`.
+The macro's figures below come from the clean-clone run of `.ci/run` whose table is
+`runs/signoff-table.md`. Every one is from the schematic. The write-assist core is drawn
+(`layout/wa_core.py`) and passes DRC and LVS in `signoff/wa_core.toml`, but its extracted netlist
+is too slow to complete a write (see below), so the macro's benches still use the core's
+schematic, and the rows that name the extracted core are held on the schematic for now. Rows
+marked unmet stand in `signoff/pending`.
 
 | row | specification | worst figure | where | status |
 |---|---|---|---|---|
-| read access, nominal range | at most 4.0 ns at 1.62 V | 2.14 ns | ss_cold | met |
-| read access, low range | at most 9.0 ns at 1.40 V | 3.15 ns | ss_cold | met |
-| boost at 1.40 V, low range | -150 to -300 mV | -198 mV (deepest -247 mV) | ff_hot (ss_cold) | met |
-| boost at 1.98 V, nominal range | no deeper than -100 mV | -48 mV | ss_cold | met |
+| read access, nominal range | at most 4.0 ns at 1.62 V | 2.21 ns | ss_cold | met (schematic core) |
+| read access, low range | at most 9.0 ns at 1.40 V | 3.30 ns | ss_cold | met (schematic core) |
+| boost at 1.40 V, low range | -150 to -300 mV | -295.7 mV (shallowest -220.5 mV) | ss_cold (ff_hot) | met (schematic core) |
+| boost at 1.98 V, nominal range | no deeper than -100 mV | -30.3 mV | ss_cold | met (schematic core) |
 | read SNM, 40 samples, mean | at least 50 mV | 309.8 mV | fnsp_hot, 1.40 V | met |
 | read SNM, mean - 4 sigma | at least 50 mV | 273.3 mV (sigma 9.1 mV) | fnsp_hot, 1.40 V | met |
 | boosted write, 40 samples | at least 20 % of the pulse left | 90.7 % | snfp_cold, 1.40 V | met |
-| energy per 16-bit write | at most 7 pJ | 9.0 pJ | tt, 1.8 V | unmet |
-| writes and reads, tt | 0 errors | 0 | tt, 1.8 V | met |
-| writes and reads, nominal range | 0 errors | 0 | every corner, 1.62 and 1.98 V | met |
-| writes and reads, low range | 0 errors | 0 | every corner, 1.40 V | met |
-| Wbias start-up | at most 100 ns | 22.2 ns | ss_cold | met |
-| model against the core's boost | at most 25 mV | not built | | unmet |
-| self-test bench, reset test, flow | 0 failures, 0 unknowns, no violation, slack >= 0 | not built | | unmet |
-| stretch: boosted write at 1.30 V | at least 20 % | 91.1 % | ff_hot | met |
+| energy per 16-bit write | at most 7 pJ | 8.76 pJ | tt, 1.8 V | unmet |
+| writes and reads, tt, nominal and low range | 0 errors | 0 | every corner | met |
+| Wbias start-up | at most 100 ns | 42.8 ns | tt | met |
+| model, self-test bench, reset test, flow | | not built | | unmet |
+| stretch: boosted write at 1.30 V | at least 20 % | 92.7 % | ff_hot | met |
 | stretch: cell leakage | at most 1 nA per bit | 0.25 nA | ff_hot, 1.62 V | met |
 
 Rows of the project's own:
 
 | row | bound | worst figure | where |
 |---|---|---|---|
-| bitline split at SAE, every read and column, nominal range | at least 120 mV | 1311 mV | ff_hot, 1.62 V |
-| the same, low range | at least 120 mV | 1181 mV | ff_hot, 1.40 V |
+| split on SA and SAB as SAE rises, nominal range | at least 120 mV | 277.5 mV | fnsp_hot, 1.62 V |
+| the same, low range | at least 120 mV | 216.9 mV | ss_cold, 1.40 V |
 | sense-amplifier offset sigma, 40 samples | at most 10 mV | 6.1 mV | ss_cold, 1.40 V |
-| power-up with the cycle latch set, then writes and reads | 0 errors | 0 | tt |
-| core bench boost, flipping and non-flipping column | -150 to -300 mV | -203 to -253 mV | every corner, 1.40 V |
+| power-up with the cycle latch set | 0 errors | 0 | tt |
+| core bench boost, every written bitline, 1.40 V | -150 to -300 mV | -296.2 mV | ss_cold |
+| core bench, weakened cell's boost, 1.40 V | -150 to -300 mV | -154.5 mV | ff_hot |
+| core bench, weakened cell's pulse left | at least 20 % | 62.6 % | ff_hot |
+| core bench, weakened cell's bitline after its flip | at most 30 mV | -4.2 mV | snfp_cold |
+| core bench boost at 1.62 V (tt, ss_cold, snfp_cold) | -250 to -80 mV | -120.4 mV | snfp_cold |
+| core bench boost at 1.98 V | no deeper than -100 mV | -17.2 mV | ss_cold |
+| boost at 1.80 V against 1.62 V | no deeper | 2.06 mV deeper | fnsp_hot (unmet, also ff_hot) |
+| boost at 1.98 V against 1.80 V | at most 15 mV deeper | 1.98 mV | ss_cold |
+| unselected cells after six boosted writes | 0 flips | 0 | ff_hot, 1.60 V |
+| core bench boost, 40 samples, 1.40 V | -150 to -300 mV | -301.8 mV | ss_cold (unmet) |
+| weakened cell's boost, 40 samples, 1.40 V | -150 to -300 mV | -307.7 mV | ss_cold (unmet, also -145.6 mV at ff_hot) |
+| core bench boost, 40 samples, 1.98 V | no deeper than -100 mV | -17.7 mV | ss_cold |
 
-The boost in the nominal range is a step rather than a slope in VDD (-32 to -37 mV at 1.62 V at
-most corners, -297 mV at ss_cold), which the model will need to follow; it is listed in
-`signoff/pending`.
+The drawn core (237 by 90 um, slice pitch 10.1 um) carries far more wiring than its drivers
+were sized for: WEI 117 fF, SU, SUB, SL and SLB 68 to 115 fF, WS0 62 fF and 19 fF on every
+NBOOST, from Magic's extraction. Simulated extracted at tt and 1.40 V, it fires the plate at
+4.45 ns, 1.5 ns later than the schematic, even with its drivers made two to three times larger
+in a trial copy, and its clamp and WDONE do not return before WE falls. Its row
+`core_boost_low` in `signoff/wa_core.toml` therefore gives no value, and is listed.
 
-One `rw` run at ss_cold and 1.40 V took 4.3 CPU-minutes and one `wmargin` sample 1.1
-CPU-minutes (wall time of single-threaded ngspice runs, four at once on 8 cores). The whole
-sign-off run in CI took 24 minutes of wall time with five runs at a time on 8 cores and 24 GB
-(`JOBS` in the Makefile). On a 2-core machine it would take about 2.5 times as long.
+The boost sweep (`runs/boost-sweep.md`, schematic) shows the attenuation as a step: at tt the
+boost is -122 mV at 1.66 V and -13 mV at 1.70 V. The crossings (`runs/crossings.md`) are inside
+their rows except at ff with the MIM capacitors high, where the boost at 1.40 V reaches
+-307 mV in the core bench and -313.5 mV in `rw`.
+
+The whole `.ci/run` took 41 minutes of wall time on 8 cores (180 CPU-minutes), of which the
+macro's sign-off was 34 minutes. One single-sample core-bench run takes about 25 CPU-seconds on
+the schematic and about 5 CPU-minutes on the extracted core. On a 2-core machine the run would
+take about 2.5 times as long.
 
 ## Operation
 
