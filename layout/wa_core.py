@@ -212,12 +212,13 @@ class Sketch(Cell):
         pass
 
 
-def block(layout, name, mos, *, group=GROUP, end=(), start=(), x_start=0, bus_len=0, exits=None, slots=None, slot_end=-500, lanes=()):
+def block(layout, name, mos, *, group=GROUP, end=(), start=(), spaced=(), x_start=0, bus_len=0, exits=None, slots=None, slot_end=-500, lanes=()):
     """One row of devices over its channel (y < 0), and where its nets lie.
 
     Tracks of end nets run on past the devices by bus_len and those of start nets begin at x_start. Exits are
     met3 stubs to the channel's outer edge on the slots, and lanes are x positions where a met3 line can cross
-    the block onto a net's track."""
+    the block onto a net's track. Spaced nets take the tracks next to the devices with an empty track beyond
+    each, so that their wiring couples little to the static tracks."""
     cell = Cell(layout, name) if layout else Sketch()
     ground = next(dev["b"] for dev in mos if dev["kind"] == "n")
     power = next(dev["b"] for dev in mos if dev["kind"] == "p")
@@ -297,6 +298,9 @@ def block(layout, name, mos, *, group=GROUP, end=(), start=(), x_start=0, bus_le
         spans[ground] = (spans[ground][0], max(spans[ground][1], jumper + 160))
         spans["(shield)"] = (lo - 1000, max(hi + 1000, jumper + 160))
         track, reserved = {ground: 0, SHIELDED: 1, "(shield)": 2}, 3
+    for net in spaced:
+        track[net] = reserved
+        reserved += 2
     ends = []
     for net in sorted(set(spans) - set(track), key=lambda net: (spans[net][0], net)):
         t = next((t for t, last in enumerate(ends) if last + 140 <= spans[net][0]), len(ends))
@@ -414,8 +418,21 @@ def draw():
     # slice tile, row turned upright under the plate lines
     used = {net for dev in slice_mos for net in (dev["d"], dev["g"], dev["s"])}
     boosted = {cap[0] for cap in slice_caps}
-    row = shortest(layout, slice_name + "_row", slice_mos, end=[ground, power], start=boosted,
-                   weights={**{net: 4 for net in boosted}, **{p: 2 for p in circuits[slice_name][0]}},
+    # Nets that follow the boost node down: those it reaches through NMOS channels (the bit switch's side,
+    # the gate drivers' pull-downs and what they hold low). Their wiring to anything static is boosted load.
+    riding, grew = set(boosted), True
+    while grew:
+        grew = False
+        for dev in slice_mos:
+            if dev["kind"] == "n" and dev["b"] == ground and {dev["d"], dev["s"]} & riding:
+                new = {dev["d"], dev["s"]} - riding - set(circuits[slice_name][0])
+                riding |= new
+                grew = grew or bool(new)
+    gate_plates = [pin for pin in bands if pin in used]  # plate lines that also drive gates in the slice
+    if gate_plates and gate_plates != [bands[-1]]:
+        raise SystemExit("only the lowest plate line, the slice's last capacitor's, can reach the slice's devices")
+    row = shortest(layout, slice_name + "_row", slice_mos, end=[ground, power], start=[*boosted, *gate_plates], spaced=boosted,
+                   weights={**{p: 2 for p in circuits[slice_name][0]}, **{net: 4 for net in riding}},
                    seeds=[k for k, dev in enumerate(slice_mos) if boosted & {dev["d"], dev["s"]}], groups=(0, 6, 8, 10, 12, 16, 24), gather=boosted,
                 x_start=-485, bus_len=bus_len + 600,
                 lanes=[p for p in circuits[slice_name][0] if p in used and p not in (ground, power)
@@ -453,6 +470,12 @@ def draw():
             strap.box("via2", nx - 100, 200, nx + 100, 400)
             strap.box("m2", nx - 140, 115, nx + 140, 485)
             tile.place(strap, db.Trans(0, 0))
+    # a plate line that drives gates comes down in met3 from its capacitor line to its track
+    for pin in gate_plates:
+        px = x_off + row["y"][pin]
+        tile.box("m2", px - 140, 115, px + 140, 485)
+        tile.box("via2", px - 100, 200, px + 100, 400)
+        tile.box("m3", px - 165, 110, px + 165, lines[pin][0])
     for k, _ in enumerate(slices):
         top.place(tile, db.Trans(k * pitch, 0))
 

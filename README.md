@@ -73,12 +73,14 @@ Rows of the project's own:
 | weakened cell's boost, 40 samples, 1.40 V | -150 to -300 mV | -307.7 mV | ss_cold (unmet, also -145.6 mV at ff_hot) |
 | core bench boost, 40 samples, 1.98 V | no deeper than -100 mV | -17.7 mV | ss_cold |
 
-The drawn core (237 by 90 um, slice pitch 10.1 um) carries far more wiring than its drivers
-were sized for: WEI 117 fF, SU, SUB, SL and SLB 68 to 115 fF, WS0 62 fF and 19 fF on every
-NBOOST, from Magic's extraction. Simulated extracted at tt and 1.40 V, it fires the plate at
-4.45 ns, 1.5 ns later than the schematic, even with its drivers made two to three times larger
-in a trial copy, and its clamp and WDONE do not return before WE falls. Its row
-`core_boost_low` in `signoff/wa_core.toml` therefore gives no value, and is listed.
+The drawn core (231.6 by 96.5 um, slice pitch 8.42 um, each slice drawn with its switches beside
+their gate drivers so that the nets held at the boost node carry 2 to 9 fF) still carries more
+wiring than its drivers were sized for: WEI about 150 fF, SU, SUB, SL and SLB 85 to 115 fF and
+WS0 73 fF, from Magic's extraction. Simulated extracted, its clamp and WDONE do not return before
+WE falls, so its row `core_boost_low` in `signoff/wa_core.toml` gives no value, and is listed.
+Trial copies with larger drivers, Nd's gate drained to VSS before the plate edge and a larger
+low-range capacitor meet that row at all five corners (-217 to -255 mV), but not yet the weak
+column's and the nominal range's rows; `doc/notes/wacore-drawn-loads.md` gives each trial.
 
 The boost sweep (`runs/boost-sweep.md`, schematic) shows the attenuation as a step: at tt the
 boost is -122 mV at 1.66 V and -13 mV at 1.70 V. The crossings (`runs/crossings.md`) are inside
