@@ -87,10 +87,20 @@ boost is -122 mV at 1.66 V and -13 mV at 1.70 V. The crossings (`runs/crossings.
 their rows except at ff with the MIM capacitors high, where the boost at 1.40 V reaches
 -307 mV in the core bench and -313.5 mV in `rw`.
 
-The whole `.ci/run` took 41 minutes of wall time on 8 cores (180 CPU-minutes), of which the
-macro's sign-off was 34 minutes. One single-sample core-bench run takes about 25 CPU-seconds on
-the schematic and about 5 CPU-minutes on the extracted core. On a 2-core machine the run would
-take about 2.5 times as long.
+The shortest clock period with no error in `rw` (`runs/min-period.md`, schematic, a bisection of
+five trials per condition) is 3.69 ns at tt and 1.80 V, 5.56 ns at ss_cold and 1.62 V, and
+8.75 ns at ss_cold and 1.40 V in the low range; the longest failing trials were 3.50, 5.38 and
+8.50 ns.
+
+`make core-mismatch` (`runs/core-mismatch.md`, schematic, 40 fixed-seed samples at every corner)
+keeps every written bitline inside its window at 1.40 V in the low range except at ss_cold, where
+14 of 40 samples reach past -300 mV (deepest -302.1 mV), and at 1.98 V the deepest sample is
+-17.8 mV. The run without mismatch is not part of that target and is listed as not run.
+
+The clean-clone `.ci/run` of revision a432f93 took 28.6 minutes of wall time on 8 cores
+(124 CPU-minutes). One single-sample core-bench run takes about 25 CPU-seconds on the schematic,
+and on the extracted core about 40 CPU-seconds after a two-minute extraction. On a 2-core machine
+the run would take about 2.5 times as long.
 
 ## Operation
 
