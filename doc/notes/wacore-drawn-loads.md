@@ -68,6 +68,7 @@ at 1.40 V in the low range (`signoff sim signoff/wa_core.toml core --corner C --
 | F | PLATEL 4.3 by 2.7 um, re-clamp stages 1.68/0.84 um | the locked row met at all five corners: tt -235, ff_hot -217, fnsp_hot -240, snfp_cold -234, ss_cold -255 mV. Own rows not met: weak column -88 mV at ff_hot with 7.7 % of the pulse left, -120 mV at snfp_cold, its bitline 47 to 92 mV after the flip; at 1.62 V tt the re-clamp fires before the slow nominal plate edge and WDONE cuts the wordline; at 1.98 V ss_cold Nd is never released (the re-clamp comes first) |
 | G | re-clamp timed from the plate's own edge (an inverter on PLATE in the plate driver), floor device 0.84/0.6 um | release at 1.98 V is back; tt -235 mV; ss_cold loses WDONE again; at 1.62 V tt Nd lets go 0.46 ns before the slow nominal plate edge and the weak column never goes below ground |
 | H | G with the slice NANDs and gate-driver pull-ups back at 0.84 and 1 um | the plate 0.15 ns later everywhere, tt -237 mV, otherwise as G |
+| I | G with Nd's release taken from the third plate-command stage instead of the fire latch | Nd now lets go only 0.05 to 0.09 ns ahead of the plate, its gate has not fallen when the plate does, and the boost collapses to -43 mV at tt and -49 mV at fnsp_hot |
 
 Trial F's schematic, run without wiring, boosts to -336 mV at ss_cold, outside the window that
 its extracted layout meets: a core sized for its drawn loads can only be judged with them, which
@@ -84,6 +85,11 @@ released at 1.98 V.
   its bitline 100 to 230 mV at ff_hot; a lag drains the boost), in the nominal range just after
   the slow plate edge, and the re-clamp must follow the plate's own edge by about 1 ns with WDONE
   before WE falls at ss_cold.
+- Trials G and I bound the release's lead over the plate edge from both sides: about 0.1 ns
+  drains the boost, 0.3 to 0.4 ns lets the weak column's cell lift its floating bitline at
+  ff_hot. A window of about 0.2 ns that moves with the corner is too narrow for two delay
+  chains to hold; the scheme needs the plate edge itself to end Nd's hold, or the bitline held
+  weakly between the release and the plate edge.
 - Keep Nd's gate charge out of nb (trial E); it is worth 120 to 180 mV of boost.
 - Then land the core together with `wa_core`'s layout key in the macro's configuration, and
   judge every macro bench on the extracted core.
