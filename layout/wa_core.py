@@ -428,10 +428,7 @@ def draw():
                 new = {dev["d"], dev["s"]} - riding - set(circuits[slice_name][0])
                 riding |= new
                 grew = grew or bool(new)
-    gate_plates = [pin for pin in bands if pin in used]  # plate lines that also drive gates in the slice
-    if gate_plates and gate_plates != [bands[-1]]:
-        raise SystemExit("only the lowest plate line, the slice's last capacitor's, can reach the slice's devices")
-    row = shortest(layout, slice_name + "_row", slice_mos, end=[ground, power], start=[*boosted, *gate_plates], spaced=boosted,
+    row = shortest(layout, slice_name + "_row", slice_mos, end=[ground, power], start=boosted, spaced=boosted,
                    weights={**{p: 2 for p in circuits[slice_name][0]}, **{net: 4 for net in riding}},
                    seeds=[k for k, dev in enumerate(slice_mos) if boosted & {dev["d"], dev["s"]}], groups=(0, 6, 8, 10, 12, 16, 24), gather=boosted,
                 x_start=-485, bus_len=bus_len + 600,
@@ -470,12 +467,6 @@ def draw():
             strap.box("via2", nx - 100, 200, nx + 100, 400)
             strap.box("m2", nx - 140, 115, nx + 140, 485)
             tile.place(strap, db.Trans(0, 0))
-    # a plate line that drives gates comes down in met3 from its capacitor line to its track
-    for pin in gate_plates:
-        px = x_off + row["y"][pin]
-        tile.box("m2", px - 140, 115, px + 140, 485)
-        tile.box("via2", px - 100, 200, px + 100, 400)
-        tile.box("m3", px - 165, 110, px + 165, lines[pin][0])
     for k, _ in enumerate(slices):
         top.place(tile, db.Trans(k * pitch, 0))
 

@@ -75,12 +75,12 @@ Rows of the project's own:
 
 The drawn core (231.6 by 96.5 um, slice pitch 8.42 um, each slice drawn with its switches beside
 their gate drivers so that the nets held at the boost node carry 2 to 9 fF) still carries more
-wiring than its drivers were sized for: WEI about 150 fF, SU, SUB, SL and SLB 85 to 115 fF and
-WS0 73 fF, from Magic's extraction. Simulated extracted, its clamp and WDONE do not return before
-WE falls, so its row `core_boost_low` in `signoff/wa_core.toml` gives no value, and is listed.
-Trial copies with larger drivers, Nd's gate drained to VSS before the plate edge and a larger
-low-range capacitor meet that row at all five corners (-217 to -255 mV), but not yet the weak
-column's and the nominal range's rows; `doc/notes/wacore-drawn-loads.md` gives each trial.
+wiring than its drivers were sized for: WEI 94 fF, SU, SUB, SL and SLB 79 to 94 fF and WS0
+65 fF, from Magic's extraction in the `signoff run signoff/wa_core.toml` of `.ci/run`. Simulated
+extracted there, its clamp and WDONE do not return before WE falls at any corner, so its row
+`core_boost_low` gives no value, and is listed. Extracted trial copies with larger drivers, Nd's
+gate drained to VSS before the plate edge and a larger low-range capacitor meet that row at all
+five corners (-217 to -255 mV), but not yet the weak column's and the nominal range's rows; `doc/notes/wacore-drawn-loads.md` gives each trial.
 
 The boost sweep (`runs/boost-sweep.md`, schematic) shows the attenuation as a step: at tt the
 boost is -122 mV at 1.66 V and -13 mV at 1.70 V. The crossings (`runs/crossings.md`) are inside

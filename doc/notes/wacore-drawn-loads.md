@@ -41,15 +41,15 @@ What is committed from this round is layout only, with the schematic's devices u
   driver, bit switch and both segment devices; the two segment gate drivers; the complement side's
   segment devices, bit switch and driver; Nd and its driver; the local decode. The layout script's
   search starts from that order and keeps it. The nets held at nb shrink to 2 to 9 fF each
-  (gsl 9, gsu 8, gbt and gbc 5, ndg 5, t and c 2.4 fF) from 14 to 18 fF, and the slice pitch
+  (gsl 9.0, gsu 8.3, ndg 5.1, gbt 4.6, gbc 4.4, t and c 2.5 fF in slice 5) from 14 to 18 fF, and the slice pitch
   from 10.52 to 8.42 um (core 231.6 by 96.5 um).
-- nb takes the track next to the devices with an empty track beside it; its wiring is 15.8 fF,
-  5.9 fF of it to VSS.
+- nb takes the track next to the devices with an empty track beside it; its wiring is 14.9 fF,
+  5.8 fF of it to VSS.
 - Weighting every net that nb reaches through NMOS channels alone, with the old order, gave no
   gain (-86 mV against -102 mV on the trial copy below): the spans are set by where the drivers
   sit, which the order above fixes.
-- The script can bring the lowest plate line down to a gate in the slice (used by the trial with
-  the gated Nd-gate discharge below; unused by the committed schematic).
+- These wiring figures are from the extraction of the committed layout in `signoff run
+  signoff/wa_core.toml` (the run of `.ci/run`).
 
 With the committed schematic the extracted core still does not complete a write: `signoff run
 signoff/wa_core.toml` finds no WDONE before WE falls at any corner.
@@ -64,7 +64,7 @@ at 1.40 V in the low range (`signoff sim signoff/wa_core.toml core --corner C --
 | B | drawing order above, PLATEL capacitor 5.4 by 2.7 um (29 fF) | tt -209, ff_hot -201, fnsp_hot -219, snfp_cold -208 mV; ss_cold: no WDONE. Weak column +229 mV at the plate edge at ff_hot, and at 1.62 V tt the boost is -72 mV with the weak cell never written |
 | C | re-clamp chain 3 stages of 0.42/0.15 um | WDONE 5.13 ns at tt, but the Nd gate now falls with the plate and the boost is -159 mV |
 | D | XMNND 2 um, XMNrlo 4 um, two more plate-command stages | tt -221 mV; ff_hot weak cell not written: Nd's gate charge (about 13 fF) flows into nb when released and lifts it 120 to 180 mV just before the plate edge |
-| E | Nd's gate discharged to VSS through a pair gated by WS0 and PLATE while the plate is high, XMNND a 0.42 um keeper; release path faster (XMPrlc/XMPrlb 3.36, WS0 driver 24/12 um) | tt -260, ff_hot -243, snfp_cold -257, fnsp_hot -265 mV; ss_cold -338 mV and no WDONE |
+| E | Nd's gate discharged to VSS through a pair gated by WS0 and PLATE while the plate is high (the trial's layout script brought the lower plate line down to that gate; not committed), XMNND a 0.42 um keeper; release path faster (XMPrlc/XMPrlb 3.36, WS0 driver 24/12 um) | tt -260, ff_hot -243, snfp_cold -257, fnsp_hot -265 mV; ss_cold -338 mV and no WDONE |
 | F | PLATEL 4.3 by 2.7 um, re-clamp stages 1.68/0.84 um | the locked row met at all five corners: tt -235, ff_hot -217, fnsp_hot -240, snfp_cold -234, ss_cold -255 mV. Own rows not met: weak column -88 mV at ff_hot with 7.7 % of the pulse left, -120 mV at snfp_cold, its bitline 47 to 92 mV after the flip; at 1.62 V tt the re-clamp fires before the slow nominal plate edge and WDONE cuts the wordline; at 1.98 V ss_cold Nd is never released (the re-clamp comes first) |
 | G | re-clamp timed from the plate's own edge (an inverter on PLATE in the plate driver), floor device 0.84/0.6 um | release at 1.98 V is back; tt -235 mV; ss_cold loses WDONE again; at 1.62 V tt Nd lets go 0.46 ns before the slow nominal plate edge and the weak column never goes below ground |
 | H | G with the slice NANDs and gate-driver pull-ups back at 0.84 and 1 um | the plate 0.15 ns later everywhere, tt -237 mV, otherwise as G |
