@@ -503,7 +503,7 @@ Xbdone wdone 0 0 vdd vdd wdone_out sky130_fd_sc_hd__buf_2
 .ic v(xrw6.q)=0 v(xrw6.qb)={vdd}
 .ic v(xredge.qb)={vdd} v(xredge.q)=0
 
-.save v(blu0) v(blu1) v(blbu2) v(blbu3) v(blu4) v(blu5) v(blbu6) v(blbu7) v(blu8) v(blu9) v(blbu10) v(blbu11) v(blu12) v(blu13) v(blbu14) v(blbu15) v(vdd) v(rblw) v(wl) v(we) v(wdone) v(xcore.xtiming.det) v(xcore.xtiming.fire) v(xcore.xtiming.rel) v(xcore.wbias) v(xcore.xslice0.nb) v(xcore.xslice2.nb) v(xcore.xslice0.ndg) v(xcore.plate) v(xcore.platel) v(xcore.ws0) v(xc0u0.q) v(xc0u0.qb) v(xc2u0.q) v(xc2u0.qb)
+.save v(blu0) v(blu1) v(blbu2) v(blbu3) v(blu4) v(blu5) v(blbu6) v(blbu7) v(blu8) v(blu9) v(blbu10) v(blbu11) v(blu12) v(blu13) v(blbu14) v(blbu15) v(vdd) v(rblw) v(wl) v(we) v(wdone) v(xcore.xfire.det) v(xcore.fire) v(xcore.xrelease.rel) v(xcore.wbias) v(xcore.xslice0.nb) v(xcore.xslice2.nb) v(xcore.ndg0) v(xcore.ndg15) v(xcore.ndr) v(xcore.plate) v(xcore.platel) v(xcore.ws0) v(xc0u0.q) v(xc0u0.qb) v(xc2u0.q) v(xc2u0.qb)
 .tran 10p 7.3n
 
 .control
@@ -523,6 +523,10 @@ meas tran bl0_at_edge find v(blu0) at=$&t_edge
 meas tran bl2_at_edge find v(blbu2) at=$&t_edge
 meas tran nb0_at_edge find v(xcore.xslice0.nb) at=$&t_edge
 meas tran replica_at_edge find v(rblw) at=$&t_edge
+* Nd's lead over the low-range plate: the last data slice's Nd gate through 0.3 V to PLATEL at half swing
+let t_platel = 0
+meas tran t_platel when v(xcore.platel)=$&half fall=1
+meas tran t_ndg15 when v(xcore.ndg15)=0.3 fall=1
 let low = 0.1 * v(vdd)[0]
 meas tran t_bl0_low when v(blu0)=$&low fall=1
 meas tran nb0_peak max v(xcore.xslice0.nb) from=$&t_we to=$&t_bl0_low
@@ -558,6 +562,10 @@ echo "nb0_edge_mv = $&nb0_edge_mv"
 echo "replica_edge_mv = $&replica_edge_mv"
 echo "nb_discharge_mv = $&nb_discharge_mv"
 echo "t_flip0_ns = $&t_flip0_ns"
+if t_platel > 0
+  let plate_lead_ns = (t_platel - t_ndg15) * 1e9
+  echo "plate_lead_ns = $&plate_lead_ns"
+end
 if t_flip2 > 0
   meas tran bl2_after max v(blbu2) from=$&t_flip2 to=$&t_wlf
   let t_flip2_ns = (t_flip2 - t_wl) * 1e9
@@ -573,6 +581,6 @@ echo "wbias_swing_mv = $&wbias_swing_mv"
 wrdata written.txt v(blu0) v(blu1) v(blbu3) v(blu4) v(blu5) v(blbu6) v(blbu7) v(blu8) v(blu9) v(blbu10) v(blbu11) v(blu12) v(blu13) v(blbu14) v(blbu15)
 wrdata weak.txt v(blbu2)
 wrdata replica.txt v(rblw)
-wrdata debug.txt v(wl) v(we) v(wdone) v(xcore.xslice0.nb) v(xcore.xslice2.nb) v(xcore.xslice0.ndg) v(xcore.plate) v(xcore.platel) v(xcore.ws0) v(xc2u0.q) v(xc2u0.qb) v(blu0) v(blbu2) v(rblw) v(xcore.xtiming.rel) v(xcore.wbias) v(xcore.xtiming.fire)
+wrdata debug.txt v(wl) v(we) v(wdone) v(xcore.xslice0.nb) v(xcore.xslice2.nb) v(xcore.ndg0) v(xcore.ndr) v(xcore.ndg15) v(xcore.plate) v(xcore.platel) v(xcore.ws0) v(xc2u0.q) v(xc2u0.qb) v(blu0) v(blbu2) v(rblw) v(xcore.xrelease.rel) v(xcore.wbias) v(xcore.fire)
 .endc
 .end

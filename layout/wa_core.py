@@ -7,7 +7,7 @@ import sys
 import klayout.db as db
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-SCHEMATIC = ["macro/wa_core.sp", "macro/wdslice.sp", "macro/plate.sp", "macro/boosttiming.sp"]
+SCHEMATIC = ["macro/wa_core.sp", "macro/wdslice.sp", "macro/plate.sp", "macro/wselect.sp", "macro/firelatch.sp", "macro/platecmd.sp", "macro/release.sp", "macro/wbias.sp", "macro/reclamp.sp"]
 BENCH = "benches/core.sp"  # inner nets it probes are labelled, so that they keep their names in the extraction
 MOS = {"sky130_fd_pr__nfet_01v8": "n", "sky130_fd_pr__pfet_01v8": "p"}
 MIM = "sky130_fd_pr__cap_mim_m3_1"

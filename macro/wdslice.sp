@@ -1,5 +1,5 @@
 * Write driver slice of one column, with its own boost node
-.subckt wdslice BLU BLBU BLL BLBL WD WE SU SUB SL SLB WS0 PLATE PLATEL VDD VSS
+.subckt wdslice BLU BLBU BLL BLBL WD WE SU SUB SL SLB WS0 PLATE PLATEL NDG VDD VSS
 
 * The devices are listed in the order they are drawn along the slice: each switch beside its gate
 * driver, so that the nets held at the boost node (nb, ndg and the off gates) stay short; their
@@ -52,8 +52,12 @@ XMPgbcx gbcx bc VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 XMND nb ndg VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * Nd gate driver
-XMNND ndg WS0 nb VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* On release the gate is emptied to VSS through a pair that the plate's fall opens, so its charge
+* never lands on nb; after the plate edge the keeper carries the gate down with nb.
 XMPND ndg WS0 VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMNNDa ndg WS0 ndg_s VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNNDb ndg_s PLATE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNND ndg WS0 nb VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Cboost in two parts against about 70 fF of boosted load (half-bitline, T, NBOOST, junctions
 * and the gates that follow NBOOST): 10 fF on PLATE fires in both ranges, 15 fF on PLATEL in the
@@ -76,5 +80,4 @@ XMNbca bcb WE bc_s VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436
 XMNbcb bc_s WD VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMPbc bc bcb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMNbc bc bcb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-.ends wdslice
 .ends wdslice
