@@ -21,7 +21,8 @@ Vwl wl_src 0 PWL(0 0 1.40n 0 1.50n {vdd} 5.00n {vdd} 5.10n 0)
 Vhsel hsel_src 0 {vdd}
 Vrange range_src 0 {lowrange*vdd}
 Xbpchb pchb_src 0 0 vdd vdd pchb sky130_fd_sc_hd__buf_2
-Xbwe we_src 0 0 vdd vdd we sky130_fd_sc_hd__buf_2
+* WE through a 4x buffer, as strong as the controller's WE driver
+Xbwe we_src 0 0 vdd vdd we sky130_fd_sc_hd__buf_4
 Xbhsel hsel_src 0 0 vdd vdd hsel sky130_fd_sc_hd__buf_2
 Xbrange range_src 0 0 vdd vdd range sky130_fd_sc_hd__buf_2
 Vone one 0 {vdd}
