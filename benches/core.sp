@@ -517,6 +517,8 @@ meas tran t_wl when v(wl)=$&half rise=1
 meas tran t_wlf when v(wl)=$&half fall=1
 meas tran t_done when v(wdone)=$&half rise=1
 meas tran t_plate when v(xcore.plate)=$&half fall=1
+* In the nominal range at high VDD the clamp can return before Nd is ever released.
+let t_release = 0
 meas tran t_release when v(xcore.ws0)=$&half rise=1
 let edge = 0.9 * v(vdd)[0]
 meas tran t_edge when v(xcore.plate)=$&edge fall=1
@@ -527,7 +529,6 @@ meas tran replica_at_edge find v(rblw) at=$&t_edge
 * Nd's lead over the low-range plate: the last data slice's Nd gate through 0.3 V to PLATEL at half swing
 let t_platel = 0
 meas tran t_platel when v(xcore.platel)=$&half fall=1
-meas tran t_ndg15 when v(xcore.ndg15)=0.3 fall=1
 let low = 0.1 * v(vdd)[0]
 meas tran t_bl0_low when v(blu0)=$&low fall=1
 meas tran nb0_peak max v(xcore.xslice0.nb) from=$&t_we to=$&t_bl0_low
@@ -537,6 +538,9 @@ let t_flip2 = 0
 meas tran t_flip2 when v(xc2u0.q)=v(xc2u0.qb) cross=1
 meas tran bl2_min min v(blbu2) from=$&t_we to=5.6n
 let bl2_half = 0.5 * bl2_min
+* A column that is never boosted has no width.
+let t_bl2_in = 0
+let t_bl2_out = 0
 meas tran t_bl2_in when v(blbu2)=$&bl2_half fall=1
 meas tran t_bl2_out when v(blbu2)=$&bl2_half rise=1
 meas tran wbias_idle find v(xcore.wbias) at=$&t_we
@@ -544,19 +548,20 @@ meas tran wbias_max max v(xcore.wbias) from=$&t_we to=5.6n
 meas tran wbias_min min v(xcore.wbias) from=$&t_we to=5.6n
 let t_wdone_ns = (t_done - t_we) * 1e9
 let plate_lag_ns = (t_plate - t_bl0_low) * 1e9
-let release_lag_ns = (t_release - t_plate) * 1e9
 let bl0_edge_mv = bl0_at_edge * 1000
 let weak_edge_mv = bl2_at_edge * 1000
 let nb0_edge_mv = nb0_at_edge * 1000
 let replica_edge_mv = replica_at_edge * 1000
 let nb_discharge_mv = nb0_peak * 1000
 let t_flip0_ns = (t_flip0 - t_wl) * 1e9
-let weak_width_ns = (t_bl2_out - t_bl2_in) * 1e9
 let wbias_mv = wbias_idle * 1000
 let wbias_swing_mv = (wbias_max - wbias_min) * 1000
 echo "t_wdone_ns = $&t_wdone_ns"
 echo "plate_lag_ns = $&plate_lag_ns"
-echo "release_lag_ns = $&release_lag_ns"
+if t_release > 0
+  let release_lag_ns = (t_release - t_plate) * 1e9
+  echo "release_lag_ns = $&release_lag_ns"
+end
 echo "bl0_edge_mv = $&bl0_edge_mv"
 echo "weak_edge_mv = $&weak_edge_mv"
 echo "nb0_edge_mv = $&nb0_edge_mv"
@@ -564,6 +569,7 @@ echo "replica_edge_mv = $&replica_edge_mv"
 echo "nb_discharge_mv = $&nb_discharge_mv"
 echo "t_flip0_ns = $&t_flip0_ns"
 if t_platel > 0
+  meas tran t_ndg15 when v(xcore.ndg15)=0.3 fall=1
   let plate_lead_ns = (t_platel - t_ndg15) * 1e9
   echo "plate_lead_ns = $&plate_lead_ns"
 end
@@ -576,7 +582,12 @@ if t_flip2 > 0
   echo "weak_left_pct = $&weak_left_pct"
   echo "weak_after_mv = $&weak_after_mv"
 end
-echo "weak_width_ns = $&weak_width_ns"
+if t_bl2_in > 0
+  if t_bl2_out > t_bl2_in
+    let weak_width_ns = (t_bl2_out - t_bl2_in) * 1e9
+    echo "weak_width_ns = $&weak_width_ns"
+  end
+end
 echo "wbias_mv = $&wbias_mv"
 echo "wbias_swing_mv = $&wbias_swing_mv"
 wrdata written.txt v(blu0) v(blu1) v(blbu3) v(blu4) v(blu5) v(blbu6) v(blbu7) v(blu8) v(blu9) v(blbu10) v(blbu11) v(blu12) v(blu13) v(blbu14) v(blbu15)
