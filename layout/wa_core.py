@@ -1,4 +1,14 @@
-"""Layout of the write-assist core wa_core, drawn with klayout.db from its SPICE netlists."""
+"""Layout of the write-assist core wa_core, drawn with klayout.db from its SPICE netlists as a fixed floorplan.
+
+The slice is one tile, drawn once and stepped along the array, with the boost-replica slice at the edge next to
+the timing stack and a dummy capacitor at each end. Its devices are folded into the rows of SLICE_ROWS, each a
+run of devices in netlist order over a channel with one met2 track per net; a met3 riser joins the tracks of a
+net that lies in several rows. The boost capacitors sit above their slice on the plate bands (met3), their top
+plates strapped on met4 to the boost node's riser. A line shared by the slices runs on met4 along the array and
+drops once into each slice, onto a short track in the row of the devices it drives. The timing blocks and the
+plate driver are rows of the same kind, with one track per net, stacked as STACK lists them beside the replica
+slice; met3 risers join their tracks and carry the shared lines up to their met4.
+"""
 import itertools
 import pathlib
 import re
@@ -11,7 +21,33 @@ SCHEMATIC = ["macro/wa_core.sp", "macro/wdslice.sp", "macro/plate.sp", "macro/ws
 BENCH = "benches/core.sp"  # inner nets it probes are labelled, so that they keep their names in the extraction
 MOS = {"sky130_fd_pr__nfet_01v8": "n", "sky130_fd_pr__pfet_01v8": "p"}
 MIM = "sky130_fd_pr__cap_mim_m3_1"
-SHIELDED = "wbias"  # coupling from the plate upsets it, so its track runs between two ground tracks
+
+# The floorplan. A row runs from the device named to the next row's, in netlist order.
+SLICE_ROWS = [  # from the capacitors down
+    "XMND",     # boost node pull-down
+    "XMPND",    # its gate driver (WS0, PLATE)
+    "XMNgsu",   # upper segment gate driver (SU, SUB)
+    "XMSU",     # bit switches and segment devices, sharing T, NBOOST and C
+    "XMNgsl",   # lower segment gate driver (SL, SLB)
+    "XMNgbt",   # true-side bit switch driver
+    "XMNgbc",   # complement-side bit switch driver
+    "XMPwd",    # decode: data inverter, true-side pull-up and inverter
+    "XMPbta",   # decode: the devices gated by WE
+    "XMPbcb",   # decode: complement-side pull-up and inverter
+]
+STACK = [  # from the plate bands down, beside the replica slice: [(block, first device or None for all of it)]
+    [("plate", "XMPout")],      # plate line outputs
+    [("plate", "XMPgp")],       # their gate drives
+    [("plate", "XMPrg")],       # plate command and replica Nd detector
+    [("platecmd", None)],
+    [("firelatch", None)],
+    [("wselect", None)],
+    [("reclamp", None)],
+    [("release", None)],
+    [("wbias", None)],
+]
+SHIELDED = {"wbias": ["wbias", "wbn"], "release": ["rel_a", "rel"]}  # each between two ground tracks
+TURNED = {"release"}  # rows drawn from right to left, so that their outputs lie nearest the array
 
 LAYERS = dict(nwell=(64, 20), diff=(65, 20), tap=(65, 44), poly=(66, 20), licon=(66, 44), li=(67, 20),
               mcon=(67, 44), m1=(68, 20), via1=(68, 44), m2=(69, 20), via2=(69, 44), m3=(70, 20), via3=(70, 44),
@@ -21,14 +57,18 @@ LAYERS = dict(nwell=(64, 20), diff=(65, 20), tap=(65, 44), poly=(66, 20), licon=
 # dimensions in nm
 COLUMN = 400           # terminal column pitch
 TRACK = 420            # met2 track pitch
-TRACK0 = -800          # track next to the devices
+TRACK0 = -700          # track next to the devices
 WMAX = 2000            # widest finger
 GAP, WELL_GAP = 270, 520   # diffusion spacing, and across a well edge
+NWELL_SPACE = 1270
 TAP_EVERY = 12000      # Magic allows 15 um from diffusion to its tap
-GROUP = 10             # devices per n and p half
-EXIT = 700             # met3 exit pitch
-LANE = 1600            # met3 lane pitch across the slices
-BUS_SIGNAL, BUS_SUPPLY, BUS_SPACE = 280, 800, 220
+ROW_GAP = 200          # from a channel's last pad to the next row
+SLOT = 700             # met3 riser pitch
+PITCH_MAX = 8420
+CAP_LIFT = 1500        # lowest plate band above the first slice row
+BAND_GAP = 1300        # between plate bands: bottom plates 1.2 um apart
+SUPPLY = 1000          # supply and plate riser width
+FULL = 100             # tracks that cross the tile stop this far from its edges; the top cell bridges them
 
 
 def read_spice(paths):
@@ -59,7 +99,7 @@ def nm(text):
 
 
 def devices_of(items):
-    """MOSFETs as dicts and MIM capacitors as (top, bottom, w, l); ideal elements are left to the schematic."""
+    """MOSFETs as dicts, in netlist order, and MIM capacitors as (top, bottom, w, l)."""
     mos, caps = [], []
     for name, nodes, params in items:
         if nodes[-1] in MOS:
@@ -68,9 +108,21 @@ def devices_of(items):
                             m=int(float(params.get("m", 1)))))
         elif nodes[-1] == MIM:
             caps += [(nodes[0], nodes[1], nm(params["w"]), nm(params["l"]))] * int(float(params.get("m", 1)))
-        elif name[0] == "c":
-            print(f"note: {name} is an ideal capacitor; it is not drawn")
+        else:
+            raise SystemExit(f"{name}: this script draws MOSFETs and MIM capacitors only")
     return mos, caps
+
+
+def cut(devs, firsts, what):
+    """The runs of devices that start at the named devices, as {first: run}; every device falls in one."""
+    names = [dev["name"] for dev in devs]
+    missing = [f for f in firsts if f.lower() not in names]
+    if missing or len(set(firsts)) != len(firsts):
+        raise SystemExit(f"{what}: row starts {missing or firsts} are not devices of it, or repeat")
+    at = sorted(names.index(f.lower()) for f in firsts)
+    if at[0] != 0:
+        raise SystemExit(f"{what}: devices {names[:at[0]]} come before the first row and would not be placed")
+    return {names[a]: devs[a:b] for a, b in zip(at, at[1:] + [len(devs)])}
 
 
 class Cell:
@@ -85,28 +137,31 @@ class Cell:
     def label(self, layer, text, x, y):
         self.cell.shapes(self.layout.layer(*LAYERS[layer + "_label"])).insert(db.Text(text, db.Trans(x, y)))
 
-    def place(self, other, trans):
-        self.cell.insert(db.CellInstArray(other.cell.cell_index(), trans))
+    def place(self, other, x=0, y=0):
+        self.cell.insert(db.CellInstArray(other.cell.cell_index(), db.Trans(x, y)))
 
     def via1(self, x, y):
         self.box("via1", x - 75, y - 75, x + 75, y + 75)
 
-    def via2_on_track(self, x, y):
-        """From a met2 track along y up to met3."""
-        self.box("via2", x - 100, y - 100, x + 100, y + 100)
-        self.box("m2", x - 140, y - 185, x + 140, y + 185)
-        self.box("m3", x - 165, y - 165, x + 165, y + 165)
+    def via2(self, x, y, width=300):
+        """Via2 from a met2 track along x at y up to a met3 line of this width across it."""
+        xs = [x] if width < 600 else [c + 100 for c in cuts(x - width // 2, x + width // 2, 200, 200, 0)]
+        for c in xs:
+            self.box("via2", c - 100, y - 100, c + 100, y + 100)
+        self.box("m2", xs[0] - 185, y - 140, xs[-1] + 185, y + 140)
+        self.box("m3", xs[0] - 165, y - 165, xs[-1] + 165, y + 165)
 
     def via3(self, x, y):
         self.box("via3", x - 100, y - 100, x + 100, y + 100)
+        self.box("m3", x - 190, y - 165, x + 190, y + 165)
         self.box("m4", x - 165, y - 165, x + 165, y + 165)
 
-    def stack(self, x, y):
-        """From a met3 line ending at y down to a met1 line through y."""
-        self.box("via2", x - 100, y - 100, x + 100, y + 100)
-        self.box("m2", x - 185, y - 140, x + 185, y + 140)
-        self.box("m3", x - 165, y - 165, x + 165, y + 165)
-        self.via1(x, y)
+    def riser(self, x, ys, lo=None, hi=None, width=300):
+        """A met3 line at x through the tracks at ys (a via2 on each), from lo to hi if they reach further."""
+        ends, half = list(ys) + [v for v in (lo, hi) if v is not None], max(width // 2, 165)  # as wide as its pads
+        self.box("m3", x - half, min(ends) - (165 if lo is None else 0), x + half, max(ends) + (165 if hi is None else 0))
+        for y in ys:
+            self.via2(x, y, width)
 
 
 def cuts(lo, hi, size, space, margin):
@@ -124,224 +179,13 @@ def fingers(w):
     raise ValueError(f"no finger split for w = {w} nm")
 
 
-class Unit:
-    """A device, or one copy of it, as a run of equal fingers that share their diffusion: legs [(left, gate, right)]."""
-
-    def __init__(self, dev):
-        widths = fingers(dev["w"])
-        self.kind, self.body, self.w = dev["kind"], dev["b"], widths[0]
-        self.legs = [(dev["s"], dev["g"], dev["d"]) if i % 2 == 0 else (dev["d"], dev["g"], dev["s"]) for i in range(len(widths))]
-        self.l = dev["l"]
-
-    def ends(self):
-        return self.legs[0][0], self.legs[-1][2]
-
-    def flip(self):
-        self.legs = [(r, g, left) for left, g, r in reversed(self.legs)]
-
-
-def chains(units):
-    """Greedy diffusion sharing: each chain takes the first later unit of its width that shares its right net."""
-    left, out = list(units), []
-    while left:
-        chain = [left.pop(0)]
-        fits = [v for v in left if v.w == chain[0].w]
-        if any(chain[0].ends()[0] in v.ends() for v in fits) and not any(chain[0].ends()[1] in v.ends() for v in fits):
-            chain[0].flip()
-        while nxt := next((v for v in left if v.w == chain[0].w and chain[-1].ends()[1] in v.ends()), None):
-            left.remove(nxt)
-            if nxt.ends()[0] != chain[-1].ends()[1]:
-                nxt.flip()
-            chain.append(nxt)
-        out.append(chain)
-    return out
-
-
-def by_connection(mos, first=0, gather=()):
-    """Devices in signal order, those on the gather nets first, each next to the last three it shares most nets with."""
-    supplies = {dev["b"] for dev in mos}
-    left = list(mos)
-    out = [left.pop(first)]
-    while left:
-        recent = set().union(*({dev["d"], dev["g"], dev["s"]} for dev in out[-3:])) - supplies
-        out.append(max(left, key=lambda dev: (bool({dev["d"], dev["s"]} & set(gather)), len({dev["d"], dev["g"], dev["s"]} & recent),
-                                              dev["kind"] == out[-1]["kind"], -left.index(dev))))
-        left.remove(out[-1])
-    return out
-
-
-def shortest(layout, name, mos, weights=None, seeds=(0,), groups=(GROUP,), gather=(), reach=10, **settings):
-    """The block in the device order of least weighted wire length.
-
-    We start from the best of the netlist order and the signal orders from each seed, then move one device at a
-    time by up to reach places while that shortens the wire. Both tracks and drops count, because the drops of a
-    deep channel run side by side and weigh as much as the tracks."""
-    supplies = {dev["b"] for dev in mos}
-    weights = weights or {}
-
-    def cost(order, group):
-        found = block(None, name, order, group=group, **settings)
-        spans = sum(weights.get(net, 1) * (hi - lo) for net, (lo, hi) in found["spans"].items() if net not in supplies)
-        drops = sum(weights.get(net, 1) * (TRACK0 - found["y"][net]) for _, net, _ in found["terminals"] if net not in supplies)
-        return spans + drops
-
-    def improve(order, group):
-        value, better = cost(order, group), True
-        while better:
-            better = False
-            for i in range(len(order)):
-                for j in range(max(0, i - reach), min(len(order), i + reach + 1)):
-                    moved = list(order)
-                    moved.insert(j, moved.pop(i))
-                    if j != i and (found := cost(moved, group)) < value:
-                        order, value, better = moved, found, True
-        return value, order, group
-
-    tries = [(order, group) for order in [mos] + [by_connection(mos, k, gather) for k in seeds] for group in groups]
-    value, order, group = improve(*min(tries, key=lambda t: cost(*t)))
-    return block(layout, name, order, group=group, **settings)
-
-
-class Sketch(Cell):
-    """A cell that draws nothing, for trial placements."""
-
-    def __init__(self):
-        pass
-
-    def box(self, *args):
-        pass
-
-
-def block(layout, name, mos, *, group=GROUP, end=(), start=(), spaced=(), x_start=0, bus_len=0, exits=None, slots=None, slot_end=-500, lanes=()):
-    """One row of devices over its channel (y < 0), and where its nets lie.
-
-    Tracks of end nets run on past the devices by bus_len and those of start nets begin at x_start. Exits are
-    met3 stubs to the channel's outer edge on the slots, and lanes are x positions where a met3 line can cross
-    the block onto a net's track. Spaced nets take the tracks next to the devices with an empty track beyond
-    each, so that their wiring couples little to the static tracks."""
-    cell = Cell(layout, name) if layout else Sketch()
-    ground = next(dev["b"] for dev in mos if dev["kind"] == "n")
-    power = next(dev["b"] for dev in mos if dev["kind"] == "p")
-    units = [Unit(dev) for dev in mos for _ in range(dev["m"])]
-    shielded = [u for u in units if any(SHIELDED in leg for leg in u.legs)]
-    units = [u for u in units if u not in shielded] + shielded
-    order = []
-    for at in range(0, len(units), group or len(units)):
-        for kind in ("np" if at // (group or 1) % 2 == 0 else "pn") if group else "*":
-            order += [u for u in units[at:at + (group or len(units))] if kind in (u.kind, "*")]
-    height = max([u.w for u in units] + [410])
-    terminals, elements, x = [], [], 0  # terminals: (x, net, top of its met1); elements: (x0, x1, implant)
-    for n, (key, island) in enumerate(itertools.groupby(order, key=lambda u: (u.kind, u.body))):
-        kind, body = key
-        x += WELL_GAP if n else 0
-        first, tapped = x, None
-        for chain in chains(island):
-            if tapped is None or x + 290 + 2 * sum(step(unit.l) for unit in chain for _ in unit.legs) - tapped > TAP_EVERY:
-                tapped = x
-                terminals.append((x + 205, body, sd_column(cell, x + 205, height)))
-                cell.box("tap", x, 0, x + 410, height)
-                elements.append((x, x + 410, "nsdm" if kind == "p" else "psdm"))
-                x += 410 + GAP
-            w, col = chain[0].w, x + 145
-            terminals.append((col, chain[0].ends()[0], sd_column(cell, col, w)))
-            for unit in chain:
-                for _, gate, right in unit.legs:
-                    g = col + step(unit.l)
-                    terminals.append((g, gate, gate_head(cell, g, w, unit.l)))
-                    col = g + step(unit.l)
-                    terminals.append((col, right, sd_column(cell, col, w)))
-            cell.box("diff", x, 0, col + 145, w)
-            elements.append((x, col + 145, "nsdm" if kind == "n" else "psdm"))
-            x = col + 145 + GAP
-            # A chain longer than the tap pitch (a long-channel device) gets a tap on its far side too.
-            if col + 145 - tapped > TAP_EVERY:
-                tapped = x
-                terminals.append((x + 205, body, sd_column(cell, x + 205, height)))
-                cell.box("tap", x, 0, x + 410, height)
-                elements.append((x, x + 410, "nsdm" if kind == "p" else "psdm"))
-                x += 410 + GAP
-        x -= GAP
-        if kind == "p":
-            cell.box("nwell", first - 180, -180, x + 180, height + 180)
-    x_dev = x
-    for (x0, x1, implant), before, after in zip(elements, [None] + elements[:-1], elements[1:] + [None]):
-        lo = (before[1] + x0) // 10 * 5 if before else x0 - 125
-        hi = (x1 + after[0]) // 10 * 5 if after else x1 + 125
-        cell.box(implant, lo, -125, hi, height + 125)
-
-    # tracks by left-edge assignment
-    spans = {}
-    for x, net, _ in terminals:
-        lo, hi = spans.get(net, (x, x))
-        spans[net] = (min(lo, x), max(hi, x))
-    chosen, slots = [], range(500, x_dev + slot_end, EXIT) if slots is None else slots
-    for net, count in sorted((exits or {}).items(), key=lambda item: sum(spans[item[0]]) / 2):
-        lo, hi = spans[net]
-        for k in range(count):
-            want = lo + (hi - lo) * (2 * k + 1) // (2 * count)
-            free = [s for s in slots if all(abs(s - c) >= EXIT for _, c in chosen)]
-            chosen.append((net, min(free, key=lambda s: abs(s - want))))
-    for net, x in chosen:
-        spans[net] = (min(spans[net][0], x), max(spans[net][1], x))
-    lane_x = {}
-    for net in sorted(lanes, key=lambda net: sum(spans[net])):
-        lane_x[net] = max(sum(spans[net]) // 10 * 5, max(lane_x.values(), default=-LANE) + LANE)
-        spans[net] = (min(spans[net][0], lane_x[net] - 40), max(spans[net][1], lane_x[net] + 40))
-    for net in (ground, power) if lanes else ():
-        spans[net] = (min(spans[net][0], min(lane_x.values()) - 40), spans[net][1])
-    x_end = x_dev + 600 + bus_len
-    spans = {net: (x_start if net in start else lo - 160, x_end if net in end else hi + 160) for net, (lo, hi) in spans.items()}
-    track, reserved, jumper = {}, 0, None
-    if SHIELDED in spans:
-        jumper = x_dev + 400
-        lo, hi = spans[SHIELDED]
-        spans[ground] = (spans[ground][0], max(spans[ground][1], jumper + 160))
-        spans["(shield)"] = (lo - 1000, max(hi + 1000, jumper + 160))
-        track, reserved = {ground: 0, SHIELDED: 1, "(shield)": 2}, 3
-    for net in spaced:
-        track[net] = reserved
-        reserved += 2
-    ends = []
-    for net in sorted(set(spans) - set(track), key=lambda net: (spans[net][0], net)):
-        t = next((t for t, last in enumerate(ends) if last + 140 <= spans[net][0]), len(ends))
-        ends[t:t + 1] = [spans[net][1]]
-        track[net] = reserved + t
-    y_of = {net: TRACK0 - TRACK * t for net, t in track.items()}
-    # Signal drops are drawn at minimum width between their pads, which halves their coupling to the
-    # neighbouring drops at the 0.4 um pitch.
-    wide = {ground, power, SHIELDED, "(shield)", *end}
-    for net, (lo, hi) in spans.items():
-        half = 140 if net in wide else 130
-        cell.box("m2", lo, y_of[net] - half, hi, y_of[net] + half)
-    for x, net, top in terminals:
-        y = y_of[net]
-        if net in wide or y + 160 + 140 > -520:
-            cell.box("m1", x - 130, y - 160, x + 130, top)
-        else:
-            cell.box("m1", x - 70, y, x + 70, -520)
-            cell.box("m1", x - 130, min(top, -520), x + 130, top)
-            cell.box("m1", x - 130, y - 160, x + 130, y + 160)
-        cell.via1(x, y)
-    if jumper:
-        cell.box("m1", jumper - 130, y_of["(shield)"] - 160, jumper + 130, y_of[ground] + 160)
-        cell.via1(jumper, y_of["(shield)"])
-        cell.via1(jumper, y_of[ground])
-    y_bot = TRACK0 - TRACK * (max(track.values()) + 1) - 200
-    for net, x in chosen:
-        cell.box("via2", x - 100, y_of[net] - 100, x + 100, y_of[net] + 100)
-        cell.box("m2", x - 185, y_of[net] - 140, x + 185, y_of[net] + 140)
-        cell.box("m3", x - 165, y_bot, x + 165, y_of[net] + 165)
-    return dict(cell=cell, y=y_of, spans=spans, terminals=terminals, exits=chosen, lanes=lane_x, x_dev=x_dev, x_end=x_end, y_bot=y_bot,
-                y_top=height + 180)
-
-
 def step(length):
     """From a contact column to the centre of the next gate: 0.055 um from contact to gate, and the met1 pitch."""
     return max(COLUMN, -(-(140 + length // 2) // 5) * 5)
 
 
 def sd_column(cell, x, w):
-    """Contacts of a source, drain or tap column of height w; returns the top of its met1."""
+    """Contacts of a source, drain or tap column of height w; returns the extent its met1 must cover."""
     licons = cuts(0, w, 170, 170, 60)
     for y in licons:
         cell.box("licon", x - 85, y, x + 85, y + 170)
@@ -351,11 +195,11 @@ def sd_column(cell, x, w):
     tops = [y + 170 for y in cuts(y0, y1, 170, 190, 0)]
     for top in tops:
         cell.box("mcon", x - 85, top - 170, x + 85, top)
-    return tops[-1] + 60
+    return tops[0] - 230, tops[-1] + 60
 
 
 def gate_head(cell, x, w, length):
-    """A gate over diffusion [0, w] with its contact below; returns the top of its met1."""
+    """A gate over diffusion [0, w] with its contact below; returns the extent its met1 must cover."""
     half = max(135, length // 2)
     cell.box("poly", x - length // 2, -500, x + length - length // 2, w + 130)
     cell.box("poly", x - half, -500, x + half, -170)
@@ -363,234 +207,160 @@ def gate_head(cell, x, w, length):
     cell.box("mcon", x - 85, -420, x + 85, -250)
     cell.box("li", x - 85, -510, x + 85, -160)
     cell.box("npc", x - 185, -520, x + 185, -150)
-    return -190
+    return -480, -190
 
 
-def bench_probes():
-    """(instance, net) of the inner nets that the core bench probes, as v(xcore.INSTANCE.NET)."""
-    text = (ROOT / BENCH).read_text().lower() if (ROOT / BENCH).exists() else ""
-    return sorted(set(re.findall(r"v\(xcore\.(x\w+)\.(\w+)\)", text)))
+def legs(dev, turned):
+    """A device's fingers as (left, gate, right, l), its drain on the left unless turned."""
+    widths = fingers(dev["w"])
+    a, b = (dev["s"], dev["d"]) if turned else (dev["d"], dev["s"])
+    return widths[0], [((a, dev["g"], b) if i % 2 == 0 else (b, dev["g"], a)) + (dev["l"],) for i in range(len(widths))]
 
 
-def draw():
-    circuits = read_spice(SCHEMATIC)
-    ports, items = circuits["wa_core"]
-    kinds = {nodes[-1]: devices_of(circuits[nodes[-1]][1]) for _, nodes, _ in items if nodes[-1] in circuits}
-    instances = [(name, nodes[-1], dict(zip(circuits[nodes[-1]][0], nodes[:-1]))) for name, nodes, _ in items if nodes[-1] in circuits]
-    loose = [item for item in items if item[1][-1] not in circuits]
-    if [name for name, nodes, _ in loose if nodes[-1] != MIM and name[0] != "c"]:
-        raise SystemExit(f"wa_core holds devices that this script does not draw: {[item[0] for item in loose]}")
-    _, dummies = devices_of(loose)
-    slice_name = next(sub for sub, (_, caps) in kinds.items() if caps)
-    slices = [(name, pins) for name, sub, pins in instances if sub == slice_name]
-    others = {sub: (name, pins) for name, sub, pins in instances if sub != slice_name}
-    slice_mos, slice_caps = kinds[slice_name]
-    ground = next(dev["b"] for dev in slice_mos if dev["kind"] == "n")
-    power = next(dev["b"] for dev in slice_mos if dev["kind"] == "p")
-    supplies = [slices[0][1][ground], slices[0][1][power]]
-    bands = list(dict.fromkeys(cap[1] for cap in slice_caps))  # the slice's plate pins, the top line first
-    plate_nets = [slices[0][1][pin] for pin in bands]
-    driver = next(sub for sub, (_, pins) in others.items() if set(plate_nets) & set(pins.values()))
-    if len(others) != 2 or any(cap[:2] != (supplies[0],) * 2 for cap in dummies):
-        raise SystemExit("this script draws one plate driver, one timing block and dummy capacitors tied to ground")
-    timing = next(sub for sub in others if sub != driver)
+def runs(devs):
+    """Diffusion runs in netlist order: a device joins the run before it when it is of the same kind, body and
+    finger width and has the run's last net at one end. A run starts drain left unless turning its first
+    device lets the next one join, so series stacks and the mirrors beside them keep one orientation."""
+    units = [dev for dev in devs for _ in range(dev["m"])]
+    out = []
+    for i, dev in enumerate(units):
+        (w, plain), (_, turned) = legs(dev, False), legs(dev, True)
+        key = (dev["kind"], dev["b"], w)
+        if out and out[-1][0] == key and out[-1][1][-1][2] in (plain[0][0], turned[0][0]):
+            out[-1][1].extend(plain if plain[0][0] == out[-1][1][-1][2] else turned)
+            continue
+        if i + 1 < len(units):
+            wn, nxt = legs(units[i + 1], False)
+            ends = (nxt[0][0], nxt[-1][2]) if (units[i + 1]["kind"], units[i + 1]["b"], wn) == key else ()
+            if plain[-1][2] not in ends and turned[-1][2] in ends:
+                plain = turned
+        out.append((key, list(plain)))
+    return out
 
-    # shared nets: met3 lanes across the slices, met1 bus lines under them
-    users = {}
-    for name, pins in slices + list(others.values()):
-        for pin, net in pins.items():
-            if net not in plate_nets:
-                users.setdefault(net, set()).add(name)
-    shared = [net for net in users if len(users[net]) > 1 and net not in supplies]
-    lane_nets = [net for net in shared if users[net] & {name for name, _ in slices}]
-    buses = supplies + [net for net in shared if net not in lane_nets]
-    bus_y, y = {}, 0
-    for net in buses:
-        width = BUS_SUPPLY if net in supplies else BUS_SIGNAL
-        bus_y[net] = (y - width // 2, width)
-        y -= width + BUS_SPACE
-    bus_len = -y
 
-    layout = db.Layout()
-    layout.dbu = 0.001
-    top = Cell(layout, "wa_core")
+def run_length(run):
+    return 290 + 2 * sum(step(leg[3]) for leg in run)
 
-    # slice tile, row turned upright under the plate lines
-    used = {net for dev in slice_mos for net in (dev["d"], dev["g"], dev["s"])}
-    boosted = {cap[0] for cap in slice_caps}
-    # Nets that follow the boost node down: those it reaches through NMOS channels (the bit switch's side,
-    # the gate drivers' pull-downs and what they hold low). Their wiring to anything static is boosted load.
-    riding, grew = set(boosted), True
-    while grew:
-        grew = False
-        for dev in slice_mos:
-            if dev["kind"] == "n" and dev["b"] == ground and {dev["d"], dev["s"]} & riding:
-                new = {dev["d"], dev["s"]} - riding - set(circuits[slice_name][0])
-                riding |= new
-                grew = grew or bool(new)
-    row = shortest(layout, slice_name + "_row", slice_mos, end=[ground, power], start=boosted, spaced=boosted,
-                   weights={**{p: 2 for p in circuits[slice_name][0]}, **{net: 4 for net in riding}},
-                   seeds=[k for k, dev in enumerate(slice_mos) if boosted & {dev["d"], dev["s"]}], groups=(0, 6, 8, 10, 12, 16, 24), gather=boosted,
-                x_start=-485, bus_len=bus_len + 600,
-                lanes=[p for p in circuits[slice_name][0] if p in used and p not in (ground, power)
-                       and any(pins[p] in [*lane_nets, *supplies] for _, pins in slices)])
-    x_off = 100 - row["y_bot"]
-    pitch = x_off + row["y_top"] + 100
-    tile = Cell(layout, slice_name)
-    tile.place(row["cell"], db.Trans(db.Trans.R270, x_off, 0))
-    lines, y = {}, 300 + 450 + 1340 + 60  # the lowest capacitor lies 1.34 um above the landing pads of its top plate
-    for pin in reversed(bands):
-        caps = [cap for cap in slice_caps if cap[1] == pin]
-        span = sum(cap[2] for cap in caps) + 1500 * (len(caps) - 1)
-        if span > pitch - 2400:  # strap column and met4 spacing
-            raise SystemExit(f"the capacitors on {pin} are {span} nm wide together, more than the slice pitch allows")
-        lines[pin] = (y, (pitch - span) // 2, caps)
-        tile.box("m3", 0, y - 140, pitch, y + max(cap[3] for cap in caps) + 140)
-        y += max(cap[3] for cap in caps) + 140 + 1300 + 140
-    plate_top = y - 1440
-    # capacitor straps down a met4 column to the boosted track
-    if len({cap[0] for cap in slice_caps}) > 1:
-        raise SystemExit("the slice's capacitors have top plates on different nets; this script gives them one strap column")
-    column = min(cx for _, cx, _ in lines.values()) - 600
-    for pin, (cap_y, x0, caps) in lines.items():
-        for i, (top_net, _, w, length) in enumerate(caps):
-            cx = x0 + sum(cap[2] + 1500 for cap in caps[:i])
-            tile.box("capm", cx, cap_y, cx + w, cap_y + length)
-            strap = Cell(layout, f"strap_{pin}{i}")
-            nx, mid = x_off + row["y"][top_net], cap_y + length // 2
-            top_plate(strap, cx, cap_y, w, length)
-            strap.box("m4", column - 165, 395, column + 165, mid + 165)
-            strap.box("m4", column - 165, mid - 165, cx + w, mid + 165)
-            strap.box("m4", min(nx, column) - 165, 395, max(nx, column) + 165, 725)
-            strap.box("via3", nx - 100, 460, nx + 100, 660)
-            strap.box("m3", nx - 190, 110, nx + 190, 750)
-            strap.box("via2", nx - 100, 200, nx + 100, 400)
-            strap.box("m2", nx - 140, 115, nx + 140, 485)
-            tile.place(strap, db.Trans(0, 0))
-    for k, _ in enumerate(slices):
-        top.place(tile, db.Trans(k * pitch, 0))
 
-    def at_slice(k, net):  # a point on a slice net's track
-        return k * pitch + x_off + row["y"][net], -(row["spans"][net][0] + row["spans"][net][1]) // 2
+class Row:
+    """Devices in netlist order along x over diffusion y in [0, w], gate contacts below, and under them a channel
+    with one met2 track per net. Positions in the row's own frame; dx, dy place it."""
 
-    y_bus0 = -(row["x_dev"] + 600)
-    risers = 1000 * len(bands) + 500 * (len(bands) - 1)
-    reach = {net: [] for net in [*buses, *lane_nets]}
+    def __init__(self, layout, name, devs, lean=False, turned=False):
+        """lean: the row's NMOS lean on the substrate taps of the rows beside it; turned: drawn right to left."""
+        self.cell, self.devs, self.dx, self.dy, self.turned = Cell(layout, name), devs, 0, 0, turned
+        cell, found = self.cell, runs(devs)
+        self.height = height = max([key[2] for key, _ in found] + [410])
+        self.terms, elements, x, ptap = [], [], 0, 0 if lean else None  # terms: (x, net, met1 bottom, met1 top)
+        kinds = []
 
-    # dummy capacitors on VSS
-    dummy_x, sides = [], {}
-    for n, (_, _, w, length) in enumerate(dummies):
-        pin = next((pin for pin in bands if any(cap[2:] == (w, length) for cap in lines[pin][2])), bands[0])
-        cap_y, cx, _ = lines[pin]
-        sides[pin] = sides.get(pin, -1) + 1
-        if sides[pin] > 1:
-            raise SystemExit(f"more than two dummy capacitors copy those on {pin}")
-        dx = len(slices) * pitch + cx if sides[pin] else min(cx - pitch, -risers - 1540 - w)
-        dummy = Cell(layout, f"cbdummy{n}")
-        yb = y_bus0 + bus_y[supplies[0]][0]
-        dummy.box("capm", dx, cap_y, dx + w, cap_y + length)
-        dummy.box("m3", dx - 140, cap_y - 140, dx + w + 140, cap_y + length + 140)
-        dummy.box("m3", dx + w // 2 - 250, yb, dx + w // 2 + 250, cap_y)
-        top_plate(dummy, dx, cap_y, w, length)
-        dummy.box("m4", dx + w // 2 - 165, cap_y - 800, dx + w // 2 + 165, cap_y + length // 2)
-        dummy.box("via3", dx + w // 2 - 100, cap_y - 735, dx + w // 2 + 100, cap_y - 535)
-        dummy.stack(dx + w // 2, yb)
-        top.place(dummy, db.Trans(0, 0))
-        reach[supplies[0]].append(dx + w // 2)
-        dummy_x.append(dx)
+        def tap(x, kind, body):
+            self.terms.append((x + 205, body) + sd_column(cell, x + 205, height))
+            cell.box("tap", x, 0, x + 410, height)
+            elements.append((x, x + 410, "nsdm" if kind == "p" else "psdm"))
+            return x + 410 + GAP
 
-    # plate driver and its risers
-    name, pins = others[driver]
-    d_mos, _ = kinds[driver]
-    d_plates = [next(p for p, net in pins.items() if net == plate) for plate in plate_nets]
-    d_exits = {p: (3 if net in supplies else 1) for p, net in pins.items() if net in buses}
-    limit = min(dummy_x + [-risers - 1540]) - 1505 + risers + 300  # exits pass the left dummy 1.34 um away
-    drv = shortest(layout, driver, d_mos, end=d_plates, bus_len=risers - 300, exits=d_exits, slot_end=limit)
-    x_drv = -(risers + 300 + drv["x_dev"])
-    y_drv = plate_top + 2000 - drv["y_bot"]
-    top.place(drv["cell"], db.Trans(x_drv, y_drv))
-    for n, (pin, plate) in enumerate(zip(bands, plate_nets)):
-        rx1 = -1500 * n
-        yt = y_drv + drv["y"][d_plates[n]]
-        for vx in cuts(rx1 - 1000, rx1, 200, 200, 100):
-            top.box("via2", vx, yt - 100, vx + 200, yt + 100)
-        top.box("m3", rx1 - 1000, lines[pin][0] - 140, rx1, yt + 165)
-        top.box("m3", rx1 - 1000, lines[pin][0] - 140, 0, lines[pin][0] + max(c[3] for c in lines[pin][2]) + 140)
-        top.label("m3", plate, rx1 - 500, lines[pin][0])
+        for n, ((kind, body), group) in enumerate(itertools.groupby(found, key=lambda r: r[0][:2])):
+            group = list(group)
+            x += WELL_GAP if n else 0
+            first = x
+            span = sum(run_length(run) for _, run in group) + GAP * (len(group) - 1)
+            tapped = ptap if kind == "n" else None  # an island of NMOS may lean on the row's last substrate tap
+            if tapped is None or x + span - tapped > TAP_EVERY:
+                tapped, x = x, tap(x, kind, body)
+            for (_, _, w), run in group:
+                if x + run_length(run) - tapped > TAP_EVERY:
+                    tapped, x = x, tap(x, kind, body)
+                col = x + 145
+                self.terms.append((col, run[0][0]) + sd_column(cell, col, w))
+                for _, gate, right, length in run:
+                    g = col + step(length)
+                    self.terms.append((g, gate) + gate_head(cell, g, w, length))
+                    col = g + step(length)
+                    self.terms.append((col, right) + sd_column(cell, col, w))
+                cell.box("diff", x, 0, col + 145, w)
+                elements.append((x, col + 145, "nsdm" if kind == "n" else "psdm"))
+                x = col + 145 + GAP
+                if col + 145 - tapped > TAP_EVERY:  # a chain longer than the tap pitch gets a tap beyond it too
+                    tapped, x = x, tap(x, kind, body)
+            x -= GAP
+            if kind == "p":
+                cell.box("nwell", first - 180, -180, x + 180, height + 180)
+            else:
+                ptap = tapped
+            kinds += [kind]
+        self.length, self.ends, self.elements = x, (kinds[0], kinds[-1]), elements
+        self.top = height + 180
 
-    # slice pins onto lanes, replica pins onto supplies
-    lane_y, typical = {}, slices[len(slices) // 2][1]  # the edge slices may differ
-    for k, (_, pins) in enumerate(slices):
-        for pin, net in pins.items():
-            x = k * pitch + x_off + row["y"].get(pin, 0)
-            if pin in row["lanes"]:
-                y = -row["lanes"][pin]
-                if net in lane_nets and lane_y.setdefault(net, y) != y:
-                    raise SystemExit(f"{net} meets the slices on two different pins")
-                if net in lane_nets or net in supplies:
-                    top.via2_on_track(x, y)
-                if net in lane_nets:
-                    reach[net].append(x)
-                if net in supplies:
-                    supply = k * pitch + x_off + row["y"][ground if net == supplies[0] else power]
-                    top.via2_on_track(supply, y)
-                    top.box("m3", min(x, supply) - 200, y - 200, max(x, supply) + 200, y + 200)
-            elif net in bus_y:
-                reach[net].append(x)
-                top.via1(x, y_bus0 + bus_y[net][0])
+    def implants(self, period=None):
+        """Implants between the elements; in a row repeated at this period they meet those of the next copy."""
+        margin = (period - self.length) // 10 * 5 if period else 125
+        elements = self.elements
+        for (x0, x1, implant), before, after in zip(elements, [None] + elements[:-1], elements[1:] + [None]):
+            lo = (before[1] + x0) // 10 * 5 if before else x0 - margin
+            hi = (x1 + after[0]) // 10 * 5 if after else x1 + margin
+            self.cell.box(implant, lo, -125, hi, self.height + 125)
 
-    # Timing block under the bus lines. Its exits climb only in slices whose pins all meet the usual nets, to
-    # keep them clear of the replica's supply jumpers.
-    name, pins = others[timing]
-    usual = [k for k, (_, p) in enumerate(slices) if all(p[q] == typical[q] for q in p if typical[q] in lane_nets)]
-    free = [k * pitch + x_off + s for k in usual for s in range(-200, pitch - x_off - 300, EXIT)]
-    t_exits = {p: (4 if net in supplies else 1) for p, net in pins.items() if net in [*buses, *lane_nets]}
-    tim = shortest(layout, timing, kinds[timing][0], exits=t_exits, slots=free)
-    y_tim = y_bus0 - bus_len - 1500 + tim["y_bot"]
-    top.place(tim["cell"], db.Trans(db.Trans.M0, 0, y_tim))
+    def wrap(self):
+        """The least space from this row's end to its start in the next tile."""
+        return 2 * 180 + NWELL_SPACE if self.ends == ("p", "p") else WELL_GAP
 
-    # bus lines and lanes
-    for found, pins, spot in ((drv, others[driver][1], lambda x, y: (x_drv + x, y_drv + y)),
-                              (tim, others[timing][1], lambda x, y: (x, y_tim - y))):
-        for pin, x in found["exits"]:
-            net = pins[pin]
-            x, y = spot(x, found["y_bot"])
-            reach[net].append(x)
-            if net in lane_nets:
-                top.box("m3", x - 190, y, x + 190, y + 790)
-                top.via3(x, y + 600)
-                top.box("m4", x - 165, y + 435, x + 165, lane_y[net] + 165)
-                top.via3(x, lane_y[net])
-                top.box("m3", x - 200, lane_y[net] - 200, x + 200, lane_y[net] + 200)
+    def nets(self):
+        return list(dict.fromkeys(net for _, net, _, _ in sorted(self.terms)))
+
+    def at(self, x):
+        """From the row's frame to its parent's."""
+        return self.dx + (self.length - x if self.turned else x)
+
+    def xs(self, net):
+        return [self.at(x) for x, n, _, _ in self.terms if n == net]
+
+    def place(self, parent):
+        turn = db.Trans(db.Trans.M90, self.dx + self.length, self.dy) if self.turned else db.Trans(self.dx, self.dy)
+        parent.cell.insert(db.CellInstArray(self.cell.cell.cell_index(), turn))
+
+    @property
+    def y(self):
+        return {net: self.dy + TRACK0 - TRACK * i for i, net in enumerate(self.order) if net}
+
+    def bottom(self):
+        return self.dy + TRACK0 - TRACK * (len(self.order) - 1) - 165
+
+    def wire(self, order, reach, wide):
+        """Tracks in this order (None leaves one empty), each spanning its terminals and the x of reach[net] (in
+        the parent's frame; a pair (x0, x1) spans that much); a drop from each terminal to its net's track."""
+        self.order = order
+        y_of = {net: TRACK0 - TRACK * i for i, net in enumerate(order) if net}
+        for net, y in y_of.items():
+            xs = [x + 160 * side for x in self.xs(net) for side in (-1, 1)] + [v for v in reach.get(net, ()) if v is not None]
+            half, back = 140 if net in wide else 130, (lambda x: self.length - x + self.dx) if self.turned else (lambda x: x - self.dx)
+            self.cell.box("m2", back(min(xs)), y - half, back(max(xs)), y + half)
+        for x, net, lo, hi in self.terms:
+            if net not in y_of:
+                self.cell.box("m1", x - 130, min(lo, hi - 330), x + 130, hi)
                 continue
-            yb = y_bus0 + bus_y[net][0]
-            top.box("m3", x - 165, min(y, yb), x + 165, max(y, yb))
-            top.stack(x, yb)
-    for net, y in lane_y.items():
-        top.box("m3", min(reach[net]) - 300, y - 150, max(reach[net]) + 300, y + 150)
-        top.label("m3", net, min(reach[net]), y)
-    for net, (yc, width) in bus_y.items():
-        top.box("m1", min(reach[net]) - 300, yc - width // 2 + y_bus0, max(reach[net]) + 300, yc + width // 2 + y_bus0)
-        top.label("m1", net, min(reach[net]), yc + y_bus0)
+            y = y_of[net]
+            if net in wide or y + 160 + 140 > -520:
+                self.cell.box("m1", x - 130, y - 160, x + 130, hi)
+            else:  # minimum width between the pads halves a drop's coupling to its neighbours
+                self.cell.box("m1", x - 70, y, x + 70, -520)
+                self.cell.box("m1", x - 130, min(lo, -520), x + 130, hi)
+                self.cell.box("m1", x - 130, y - 160, x + 130, y + 160)
+            self.cell.via1(x, y)
 
-    # labels
-    tim_spot = lambda pin: (sum(tim["spans"][pin]) // 2, y_tim - tim["y"][pin])
-    drv_spot = lambda pin: (x_drv + sum(drv["spans"][pin]) // 2, y_drv + drv["y"][pin])
-    targets = [(row, pins, lambda pin, k=k: at_slice(k, pin)) for k, (_, pins) in enumerate(slices)]
-    for found, pins, spot in targets + [(tim, others[timing][1], tim_spot), (drv, others[driver][1], drv_spot)]:
-        for pin, net in pins.items():
-            if pin in found["y"] and net not in [*bus_y, *lane_nets, *plate_nets] and (net in ports or found is not row):
-                top.label("m2", net, *spot(pin))
-    names = [name for name, _ in slices]
-    for inst, net in bench_probes():
-        if inst in names and net in row["y"]:
-            top.label("m2", f"{inst}_{net}", *at_slice(names.index(inst), net))
-        elif inst == others[timing][0] and net in tim["y"]:
-            top.label("m2", f"{inst}_{net}", *tim_spot(net))
-    box = top.cell.dbbox()
-    print(f"slice pitch {pitch / 1000:.2f} um, core {box.width():.1f} x {box.height():.1f} um, {len(slices)} slices, "
-          f"{sum(len(mos) for mos, _ in kinds.values())} transistors in the blocks")
-    return layout
+
+def assign(risers, slots, margin, spaced=()):
+    """Give each riser the free slot nearest the x it wants; risers in one slot keep margin between them, and
+    the slots beside a spaced net's riser stay empty where they can."""
+    taken = {s: [] for s in slots}
+    apart = lambda r, lo, hi: r["hi"] + margin <= lo or r["lo"] >= hi + margin
+    for r in sorted(risers, key=lambda r: (r.get("fixed") is None, r["net"] not in spaced, r["lo"] - r["hi"], r["want"])):
+        free = [s for s in slots if all(apart(r, lo, hi) for lo, hi, _ in taken[s]) and r.get("fixed") in (None, s)]
+        if not free:
+            raise SystemExit(f"no met3 slot left for the riser of {r['net']}")
+        beside = lambda s: any(net in spaced and not apart(r, lo, hi) for t in (s - SLOT, s + SLOT) for lo, hi, net in taken.get(t, []))
+        r["x"] = min(free, key=lambda s: (beside(s), abs(s - r["want"])))
+        taken[r["x"]].append((r["lo"], r["hi"], r["net"]))
 
 
 def top_plate(cell, x, y, w, length):
@@ -599,6 +369,355 @@ def top_plate(cell, x, y, w, length):
         for vy in cuts(y + 140, y + length - 140, 200, 200, 0):
             cell.box("via3", vx, vy, vx + 200, vy + 200)
     cell.box("m4", x, y, x + w, y + length)
+
+
+def slice_tile(layout, name, circuits, slices, outside):
+    """The slice tile, and where its nets, plate bands and access points lie. outside: the nets that the slices
+    share with blocks beyond the array."""
+    ports, items = circuits[name]
+    mos, caps = devices_of(items)
+    ground = next(dev["b"] for dev in mos if dev["kind"] == "n")
+    power = next(dev["b"] for dev in mos if dev["kind"] == "p")
+    supplies = {ground, power}
+    runs_of = cut(mos, SLICE_ROWS, name)
+    rows, tapped = [], False
+    for i, first in enumerate(SLICE_ROWS):  # a row with no NMOS on ground leans on the taps of the row above
+        devs = runs_of[first.lower()]
+        lean = tapped and not any(dev["kind"] == "n" and ground in (dev["d"], dev["s"], dev["g"]) for dev in devs)
+        rows.append(Row(layout, f"{name}_row{i}", devs, lean=lean))
+        tapped = any(net == ground for _, net, _, _ in rows[-1].terms)
+    boosted = {cap[0] for cap in caps}
+    if len(boosted) != 1:
+        raise SystemExit("the slice's capacitors have top plates on different nets; this script gives them one strap")
+    nb = boosted.pop()
+    bands = sorted(dict.fromkeys(cap[1] for cap in caps), key=lambda pin: not any(pin in row.nets() for row in rows))
+    pitch = -(-max(row.length + row.wrap() for row in rows) // 20) * 20
+    if pitch > PITCH_MAX:
+        raise SystemExit(f"the slice rows need a pitch of {pitch} nm, more than {PITCH_MAX}")
+    for row in rows:
+        row.dx = (pitch - row.length) // 10 * 5
+        row.implants(pitch)
+
+    # Nets that follow the boost node down: those it reaches through NMOS channels. They take the tracks
+    # next to the devices, since their wiring to anything static is boosted load.
+    riding, grew = {nb}, True
+    while grew:
+        grew = False
+        for dev in mos:
+            if dev["kind"] == "n" and {dev["d"], dev["s"]} & riding and not {dev["d"], dev["s"]} <= riding | supplies:
+                riding |= {dev["d"], dev["s"]} - supplies
+                grew = True
+    count = {}
+    for row in rows:
+        for _, net, _, _ in row.terms:
+            count[net] = count.get(net, 0) + 1
+    tracked = {net for net, n in count.items() if n > 1} | {pin for pin in bands if pin in count}
+
+    # Pins: those joined between slices cross the tile; the others are reached where an instance ties them to a
+    # supply or takes them out of the array (an access point, one slot for the pin).
+    shared = {pin for pin in ports if pin in count and pin not in bands and any(a[pin] == b[pin] for (_, a), (_, b) in zip(slices, slices[1:]))}
+    for pin in shared - supplies:
+        if sum(pin in row.nets() for row in rows) != 1:
+            raise SystemExit(f"the shared line on pin {pin} would enter the slice in several rows; its devices must share a row")
+    access = {}
+    for k, (inst, pins) in enumerate(slices):  # a pin that is only labelled needs no track
+        for pin in set(ports) - supplies - set(bands):
+            net = pins[pin]
+            if net in (pins[ground], pins[power]):
+                access.setdefault(pin, {})["tie"] = ground if net == pins[ground] else power
+            elif net in outside or pin in shared:
+                access.setdefault(pin, {}).setdefault("land", []).append(k)
+    tracked |= set(access)
+    in_rows = {net: [i for i, row in enumerate(rows) if net in row.nets()] for net in tracked}
+    for pin, use in access.items():
+        supply = use.get("tie")
+        use["row"] = next((i for i in in_rows[pin] if supply in rows[i].nets()), in_rows[pin][-1])
+        if supply:
+            use["to"] = min((i for i in range(len(rows)) if supply in rows[i].nets()), key=lambda i: abs(i - use["row"]))
+
+    # track order: the boost node, the lines from outside (each slice adds their drops), the other boosted nets,
+    # the other inner nets, the other pins, the supplies
+    for row in rows:
+        nets = [net for net in row.nets() if net in tracked]
+        lines = [net for net in nets if "land" in access.get(net, {}) and net not in riding]
+        row.order = [net for net in nets if net == nb] + lines + [net for net in nets if net in riding and net != nb]
+        row.order += [net for net in nets if net not in row.order and net not in ports]
+        row.order += [net for net in nets if net not in row.order and net not in supplies] + [net for net in nets if net in supplies]
+    y = 0
+    for row in rows:
+        row.dy = y - row.top
+        y = row.bottom() - ROW_GAP
+    # the met4 lines of one row spread over its height, so that they couple little
+    for i, row in enumerate(rows):
+        mine = [pin for pin in row.order if "land" in access.get(pin, {}) and access[pin]["row"] == i]
+        top_y, low_y = row.dy + row.height - 200, row.bottom() + 165
+        for k, pin in enumerate(mine):
+            access[pin]["y4"] = (top_y - (top_y - low_y) * (2 * k + 1) // (2 * len(mine))) // 5 * 5
+
+    # risers, by rows spanned; row -1 is the capacitors
+    risers = []  # the supply tracks join at the ends of the array
+    for net, where in in_rows.items():
+        if net in supplies:
+            continue
+        lo, hi = min(where), max(where)
+        if net == nb or net in bands:
+            lo = -1
+        if hi > lo:
+            xs = [x for i in where for x in rows[i].xs(net)]
+            risers.append(dict(net=net, lo=lo, hi=hi, want=sum(xs) // len(xs)))
+    for pin, use in access.items():
+        lo, hi = sorted((use["row"], use.get("to", use["row"])))
+        xs = rows[use["row"]].xs(pin)
+        risers.append(dict(net=pin, lo=lo, hi=hi, want=(min(xs) + max(xs)) // 2, access=True))
+    width = max(sum(c[2] for c in caps if c[1] == pin) + 1500 * (sum(c[1] == pin for c in caps) - 1) for pin in bands)
+    slots = list(range(SLOT // 2, pitch - SLOT // 2 + 1, SLOT))
+    x_nb = min([s for s in slots if s >= width + 765 and s <= pitch - 600] or [None])
+    if x_nb is None:
+        raise SystemExit(f"the capacitors, {width} nm wide on one band, and their strap do not fit the pitch of {pitch} nm")
+    next(r for r in risers if r["net"] == nb)["fixed"] = x_nb
+    assign(risers, slots, 1, spaced=[nb])
+    reach = {}
+    for r in risers:
+        for i in range(max(r["lo"], 0), r["hi"] + 1):
+            reach.setdefault((i, r["net"]), []).append(r["x"])
+        if r.get("access"):
+            access[r["net"]]["x"] = r["x"]
+    tile = Cell(layout, name)
+    for i, row in enumerate(rows):
+        full = {net: [FULL, pitch - FULL] for net in row.order if net in supplies}
+        row.wire(row.order, {net: reach.get((i, net), []) + full.get(net, []) for net in row.order if net}, supplies)
+        row.place(tile)
+
+    # plate bands, the lowest first, with the capacitors and their straps
+    band_y, y, caps_at = {}, CAP_LIFT, []
+    for pin in bands:
+        mine = [cap for cap in caps if cap[1] == pin]
+        tall = max(cap[3] for cap in mine)
+        band_y[pin] = (y, y + tall + 280)
+        tile.box("m3", 0, y, pitch, y + tall + 280)
+        x1 = x_nb - 465
+        if x1 - sum(cap[2] + 1500 for cap in mine) + 1500 < 600:
+            raise SystemExit(f"the capacitors on {pin} do not fit beside their strap in the pitch of {pitch} nm")
+        for i, (_, _, w, length) in enumerate(mine):
+            tile.box("capm", x1 - w, y + 140, x1, y + 140 + length)
+            strap = Cell(layout, f"strap_{pin}{i}")
+            top_plate(strap, x1 - w, y + 140, w, length)
+            strap.box("m4", x1, y + 140 + length // 2 - 165, x_nb + 165, y + 140 + length // 2 + 165)
+            tile.place(strap)
+            caps_at.append(y + 140 + length // 2)
+            x1 -= w + 1500
+        y += tall + 280 + BAND_GAP
+    land = CAP_LIFT - 1400  # the boost node's riser ends 1.2 um below the bottom plates
+    tile.via3(x_nb, land)
+    tile.box("m4", x_nb - 165, land - 165, x_nb + 165, max(caps_at) + 165)
+    for r in risers:
+        if r.get("access"):
+            continue
+        ys = [rows[i].y[r["net"]] for i in range(max(r["lo"], 0), r["hi"] + 1) if r["net"] in rows[i].y]
+        tile.riser(r["x"], ys, hi=land if r["net"] == nb else band_y[r["net"]][0] if r["net"] in bands else None)
+    return dict(cell=tile, pitch=pitch, rows=rows, bands=band_y, access=access, supplies=(ground, power))
+
+
+def bench_probes():
+    """Names the nets that the core bench probes keep in the extraction: INSTANCE_NET for v(xcore.INSTANCE.NET)
+    and NET for v(xcore.NET)."""
+    text = (ROOT / BENCH).read_text().lower() if (ROOT / BENCH).exists() else ""
+    return sorted(set("_".join(m for m in found if m) for found in re.findall(r"v\(xcore\.(?:(x\w+)\.)?(\w+)\)", text)))
+
+
+def draw():
+    circuits = read_spice(SCHEMATIC)
+    ports, items = circuits["wa_core"]
+    instances = [(name, nodes[-1], dict(zip(circuits[nodes[-1]][0], nodes[:-1]))) for name, nodes, _ in items if nodes[-1] in circuits]
+    _, dummies = devices_of([item for item in items if item[1][-1] not in circuits])
+    kinds = {sub for _, sub, _ in instances}
+    slice_name = next(sub for sub in kinds if devices_of(circuits[sub][1])[1])
+    slices = [(name, pins) for name, sub, pins in instances if sub == slice_name]
+    blocks = {sub: (name, pins) for name, sub, pins in instances if sub != slice_name}
+    if len(blocks) != len(instances) - len(slices) or set(blocks) != {b for row in STACK for b, _ in row}:
+        raise SystemExit(f"STACK must place each block once: the core holds {sorted(blocks)}")
+    outside = {net for _, pins in blocks.values() for net in pins.values()}
+    # the slice that the timing blocks take a net from alone (the boost replica) goes at the array's edge beside them
+    alone = lambda pins: any(net in outside and sum(net in p.values() for _, p in slices) == 1 for net in pins.values())
+    slices.sort(key=lambda item: alone(item[1]))
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = Cell(layout, "wa_core")
+    tile = slice_tile(layout, slice_name, circuits, slices, outside)
+    pitch, rows, ground, power = tile["pitch"], tile["rows"], *tile["supplies"]
+    vss, vdd = slices[0][1][ground], slices[0][1][power]
+    if len(dummies) != 2 or any(cap[:2] != (vss, vss) for cap in dummies):
+        raise SystemExit("this script draws two dummy capacitors, both plates on ground, one at each end of the slices")
+    for k, _ in enumerate(slices):
+        top.place(tile["cell"], k * pitch, 0)
+    n = len(slices)
+    labelled = {}
+
+    def label(layer, net, x, y):
+        if net not in labelled:
+            labelled[net] = (x, y)
+            top.label(layer, net, x, y)
+
+    # Timing stack: plate line risers and the stack's own supply risers beside the array, then the block rows.
+    x_vss, x_vdd = [-2700, n * pitch + 1100], [-1000, n * pitch + 2600]
+    x_plate = {pin: n * pitch + 4100 + 1500 * i for i, pin in enumerate(tile["bands"])}
+    s_vdd, s_vss = n * pitch + 4100 + 1500 * len(x_plate), n * pitch + 5600 + 1500 * len(x_plate)
+    x_stack = s_vss + 1000
+    band_net = {slices[0][1][pin]: pin for pin in tile["bands"]}
+    stack = []
+    for i, segments in enumerate(STACK):
+        devs = []
+        for block, first in segments:
+            inst, pins = blocks[block]
+            mos, _ = devices_of(circuits[block][1])
+            firsts = [f for row in STACK for b, f in row if b == block]
+            seg = mos if firsts == [None] else cut(mos, firsts, block)[first.lower()]
+            rename = lambda net: pins.get(net, f"{inst}_{net}")
+            devs += [dict(dev, d=rename(dev["d"]), g=rename(dev["g"]), s=rename(dev["s"]), b=rename(dev["b"])) for dev in seg]
+        row = Row(layout, f"stack_row{i}", devs, turned=any(b in TURNED for b, _ in segments))
+        row.implants()
+        row.dx = x_stack
+        shielded = [blocks[b][1].get(net, f"{blocks[b][0]}_{net}") for b, _ in segments for net in SHIELDED.get(b, [])]
+        shielded = [net for net in shielded if net in row.nets()]
+        order = [net for net in row.nets() if net not in (vdd, vss) and net not in shielded]
+        order += [net for net in (vdd, vss) if net in row.nets() or shielded and net == vss]
+        for k, net in enumerate(shielded):
+            order += [net, f"(shield){i}.{k}"]
+        row.order, row.shielded = order, shielded
+        stack.append(row)
+    width = max(row.length for row in stack) + 1200
+    yb0 = tile["bands"][next(iter(tile["bands"]))][0]
+    y = yb0 - 1500
+    for row in stack:
+        row.dy = y - row.top
+        y = row.bottom() - ROW_GAP
+
+    # met4 lines along the array, each at its access points' track, dropping into every slice that takes it
+    lines = {}
+    for pin, use in tile["access"].items():
+        for k in use.get("land", []):
+            lines.setdefault(slices[k][1][pin], (use["y4"], rows[use["row"]].y[pin], []))[2].append(k * pitch + use["x"])
+    lines = [(net, xs, y4, y2) for net, (y4, y2, xs) in lines.items()]
+    risers = []
+    for net in dict.fromkeys(net for row in stack for net in row.order):
+        if net is None or net in (vdd, vss) or net in band_net or net.startswith("(shield)"):
+            continue
+        ys = [row.y[net] for row in stack if net in row.y] + [y4 for m, _, y4, _ in lines if m == net]
+        xs = [x for row in stack for x in row.xs(net)]
+        if len(ys) > 1:  # a line into the array rises at its block's end nearest the array
+            want = min(xs) if any(m == net for m, *_ in lines) else sum(xs) // len(xs)
+            risers.append(dict(net=net, lo=min(ys), hi=max(ys), want=want))
+    slots = list(range(x_stack + SLOT // 2, x_stack + width, SLOT))
+    assign(risers, slots, SLOT)
+    at = {r["net"]: r["x"] for r in risers}
+    for i, row in enumerate(stack):
+        reach = {net: [at[net]] for net in row.order if net in at}
+        for net in row.order:
+            if net in band_net:
+                reach[net] = [x_plate[band_net[net]] - SUPPLY // 2]
+            if net in (vdd, vss):
+                reach[net] = [(s_vdd if net == vdd else s_vss) - SUPPLY // 2 - 100, x_stack + width]
+        jumper = max([x for net in row.shielded for x in row.xs(net) + reach.get(net, [])] + [x_stack + row.length]) + 600
+        for net in row.order:
+            if net and net.startswith("(shield)"):
+                reach[net] = [min(x for s in row.shielded for x in row.xs(s) + reach.get(s, [])) - 400, jumper + 200]
+        row.wire(row.order, reach, {vdd, vss, *band_net})
+        row.place(top)
+        if row.shielded:  # the shield tracks join ground beyond the row's end
+            shields = [row.y[net] for net in row.order if net and (net == vss or net.startswith("(shield)"))]
+            top.box("m1", jumper - 130, min(shields) - 160, jumper + 130, max(shields) + 160)
+            for y in shields:
+                top.via1(jumper, y)
+    for r in risers:
+        ys = [row.y[r["net"]] for row in stack if r["net"] in row.y]
+        top.riser(r["x"], ys, lo=min([y4 - 165 for m, _, y4, _ in lines if m == r["net"]] + ys), hi=max([y4 + 165 for m, _, y4, _ in lines if m == r["net"]] + ys))
+    for net, xs, y4, y2 in lines:
+        for x in xs:
+            top.via2(x, y2)
+            top.box("m3", x - 165, min(y2, y4) - 380, x + 165, max(y2, y4) + 380)
+            top.via3(x, y4)
+        ends = xs + [at[net]] if net in at else xs
+        top.box("m4", min(ends) - 165, y4 - 150, max(ends) + 165, y4 + 150)
+        if net in at:
+            top.via3(at[net], y4)
+
+    # plate lines: bands across the array and on to their risers, down to every row that takes them
+    for pin, (b0, b1) in tile["bands"].items():
+        net, xp = slices[0][1][pin], x_plate[pin]
+        ys = [row.y[net] for row in stack if net in row.y]
+        top.box("m3", n * pitch, b0, xp + SUPPLY // 2, b1)
+        top.riser(xp, ys, hi=b0 + 10, width=SUPPLY)
+        label("m3", net, xp, b0 + 200)
+
+    # ties and bridges between tiles, slice rails out to the supply risers
+    for k, (inst, pins) in enumerate(slices):
+        x0 = k * pitch
+        for pin, use in tile["access"].items():
+            if use.get("tie") and pins[pin] == pins[use["tie"]]:
+                top.riser(x0 + use["x"], [rows[use["row"]].y[pin], rows[use["to"]].y[use["tie"]]])
+        if k:
+            for row in rows:
+                for net in row.order:
+                    if net in (ground, power):
+                        top.box("m2", x0 - FULL - 10, row.y[net] - 140, x0 + FULL + 10, row.y[net] + 140)
+    supply_ys = {vss: [], vdd: []}
+    for row in rows:
+        for net, pin in ((vss, ground), (vdd, power)):
+            if pin in row.y:
+                y = row.y[pin]
+                supply_ys[net].append(y)
+                xs = x_vss if net == vss else x_vdd
+                top.box("m2", xs[0] - SUPPLY // 2 - 100, y - 140, FULL + 10, y + 140)
+                top.box("m2", n * pitch - FULL - 10, y - 140, xs[1] + SUPPLY // 2 + 100, y + 140)
+
+    # supply risers and the bars that join them under the core
+    bottom = min([row.bottom() for row in rows + stack]) - 1500
+    bars = {vss: bottom, vdd: bottom - 1500}
+    left, right = x_vss[0] - SUPPLY, x_stack + width
+    for net, y in bars.items():
+        top.box("m2", left, y - 500, right, y + 500)
+    s_ys = {net: [row.y[net] for row in stack if net in row.y] for net in (vss, vdd)}
+    for net, xs, sx in ((vss, x_vss, s_vss), (vdd, x_vdd, s_vdd)):
+        for x in xs:
+            top.riser(x, supply_ys[net] + [bars[net]], width=SUPPLY, hi=yb0 if net == vss and x == xs[0] else None)
+        top.riser(sx, s_ys[net] + [bars[net]], width=SUPPLY, hi=yb0 if net == vss else None)
+        label("m3", net, xs[1], bars[net])
+
+    # dummy capacitors on VSS over the ground risers at both ends, in line with the lowest band's capacitors
+    for k, (_, _, w, length) in enumerate(dummies):
+        cx = (x_vss[0] if k == 0 else s_vss) - w // 2
+        cap_y = yb0 + 140
+        dummy = Cell(layout, f"cbdummy{k}")
+        dummy.box("capm", cx, cap_y, cx + w, cap_y + length)
+        dummy.box("m3", cx - 140, yb0, cx + w + 140, cap_y + length + 140)
+        top_plate(dummy, cx, cap_y, w, length)
+        dummy.box("m4", cx + w // 2 - 165, cap_y - 800, cx + w // 2 + 165, cap_y + length // 2)
+        dummy.box("via3", cx + w // 2 - 100, cap_y - 735, cx + w // 2 + 100, cap_y - 535)
+        dummy.box("m3", cx + w // 2 - SUPPLY // 2, cap_y - 900, cx + w // 2 + SUPPLY // 2, yb0)
+        top.place(dummy)
+
+    # labels: every net of the stack and of the slices once, inner nets as INSTANCE_NET
+    for row in stack:
+        for net in row.order:
+            if net and not net.startswith("(shield)") and net not in (vss, vdd):
+                label("m2", net, row.xs(net)[0], row.y[net])
+    for k, (inst, pins) in enumerate(slices):
+        for row in rows:
+            for net in row.order:
+                if net and net not in (ground, power):
+                    label("m2", pins.get(net, f"{inst}_{net}"), k * pitch + row.xs(net)[0], row.y[net])
+            for x, net, lo, hi in row.terms:
+                if net in pins and net not in row.y:
+                    label("m1", pins[net], k * pitch + row.at(x), row.dy + (lo + hi) // 2)
+    missing = [net for net in ports + bench_probes() if net not in labelled]
+    if missing:
+        raise SystemExit(f"not labelled: {missing}")
+
+    box = top.cell.dbbox()
+    transistors = sum(len(devices_of(circuits[sub][1])[0]) for sub in kinds)
+    print(f"slice pitch {pitch / 1000:.2f} um, core {box.width():.1f} x {box.height():.1f} um, {n} slices, "
+          f"{transistors} transistors in the blocks")
+    return layout
 
 
 def picture(gds, png):
@@ -610,7 +729,7 @@ def picture(gds, png):
         view.load_layer_props(str(lyp))
     view.max_hier()
     view.zoom_fit()
-    view.save_image(str(png), 1800, 900)
+    view.save_image(str(png), 1600, 600)
 
 
 def main(argv):
