@@ -46,7 +46,7 @@ STACK = [  # from the plate bands down, beside the replica slice: [(block, first
     [("release", None)],
     [("wbias", None)],
 ]
-SHIELDED = {"wbias": ["wbias", "wbn"], "release": ["rel_a", "rel"]}  # each between two ground tracks
+SHIELDED = {"wbias": ["wbias", "wbn"], "release": ["wbias", "rel_a", "rel"]}  # between ground tracks, and risers
 TURNED = {"release"}  # rows drawn from right to left, so that their outputs lie nearest the array
 
 LAYERS = dict(nwell=(64, 20), diff=(65, 20), tap=(65, 44), poly=(66, 20), licon=(66, 44), li=(67, 20),
@@ -220,16 +220,18 @@ def legs(dev, turned):
 def runs(devs):
     """Diffusion runs in netlist order: a device joins the run before it when it is of the same kind, body and
     finger width and has the run's last net at one end. A run starts drain left unless turning its first
-    device lets the next one join, so series stacks and the mirrors beside them keep one orientation."""
+    device lets the next one join, so series stacks keep one orientation; a device gated by the diode before it
+    (a mirror) starts its own run, in the diode's orientation."""
     units = [dev for dev in devs for _ in range(dev["m"])]
     out = []
     for i, dev in enumerate(units):
         (w, plain), (_, turned) = legs(dev, False), legs(dev, True)
         key = (dev["kind"], dev["b"], w)
-        if out and out[-1][0] == key and out[-1][1][-1][2] in (plain[0][0], turned[0][0]):
+        mirror = i and units[i - 1]["d"] == units[i - 1]["g"] == dev["g"]
+        if out and out[-1][0] == key and out[-1][1][-1][2] in (plain[0][0], turned[0][0]) and not mirror:
             out[-1][1].extend(plain if plain[0][0] == out[-1][1][-1][2] else turned)
             continue
-        if i + 1 < len(units):
+        if i + 1 < len(units) and not units[i + 1]["g"] == dev["d"] == dev["g"]:
             wn, nxt = legs(units[i + 1], False)
             ends = (nxt[0][0], nxt[-1][2]) if (units[i + 1]["kind"], units[i + 1]["b"], wn) == key else ()
             if plain[-1][2] not in ends and turned[-1][2] in ends:
@@ -355,12 +357,17 @@ def assign(risers, slots, margin, spaced=()):
     taken = {s: [] for s in slots}
     apart = lambda r, lo, hi: r["hi"] + margin <= lo or r["lo"] >= hi + margin
     for r in sorted(risers, key=lambda r: (r.get("fixed") is None, r["net"] not in spaced, r["lo"] - r["hi"], r["want"])):
+        guard = dict(r, lo=r["guard"][0], hi=r["guard"][1]) if "guard" in r else None  # ground risers on both sides
         free = [s for s in slots if all(apart(r, lo, hi) for lo, hi, _ in taken[s]) and r.get("fixed") in (None, s)]
+        if guard:
+            free = [s for s in free if all(t in taken and all(apart(guard, lo, hi) for lo, hi, _ in taken[t]) for t in (s - SLOT, s + SLOT))]
         if not free:
             raise SystemExit(f"no met3 slot left for the riser of {r['net']}")
         beside = lambda s: any(net in spaced and not apart(r, lo, hi) for t in (s - SLOT, s + SLOT) for lo, hi, net in taken.get(t, []))
         r["x"] = min(free, key=lambda s: (beside(s), abs(s - r["want"])))
         taken[r["x"]].append((r["lo"], r["hi"], r["net"]))
+        for t in (r["x"] - SLOT, r["x"] + SLOT) if guard else ():
+            taken[t].append((guard["lo"], guard["hi"], "(guard)"))
 
 
 def top_plate(cell, x, y, w, length):
@@ -607,6 +614,9 @@ def draw():
         if len(ys) > 1:  # a line into the array rises at its block's end nearest the array
             want = min(xs) if any(m == net for m, *_ in lines) else sum(xs) // len(xs)
             risers.append(dict(net=net, lo=min(ys), hi=max(ys), want=want))
+            if any(net in row.shielded for row in stack):
+                grounds = [row.y[vss] for row in stack if net in row.y]
+                risers[-1]["guard"] = (min(ys + grounds), max(ys + grounds))
     slots = list(range(x_stack + SLOT // 2, x_stack + width, SLOT))
     assign(risers, slots, SLOT)
     at = {r["net"]: r["x"] for r in risers}
@@ -629,6 +639,8 @@ def draw():
             for y in shields:
                 top.via1(jumper, y)
     for r in risers:
+        for t in (r["x"] - SLOT, r["x"] + SLOT) if "guard" in r else ():
+            top.riser(t, [row.y[vss] for row in stack if r["net"] in row.y], lo=r["guard"][0] - 165, hi=r["guard"][1] + 165)
         ys = [row.y[r["net"]] for row in stack if r["net"] in row.y]
         top.riser(r["x"], ys, lo=min([y4 - 165 for m, _, y4, _ in lines if m == r["net"]] + ys), hi=max([y4 + 165 for m, _, y4, _ in lines if m == r["net"]] + ys))
     for net, xs, y4, y2 in lines:
