@@ -25,7 +25,7 @@ MIM = "sky130_fd_pr__cap_mim_m3_1"
 # The floorplan. A row runs from the device named to the next row's, in netlist order.
 SLICE_ROWS = [  # from the capacitors down
     "XMND",     # boost node pull-down
-    "XMPND",    # its gate driver (WS0, PLATE)
+    "XMNNDb",   # its gate driver (WS0, PLATE)
     "XMNgsu",   # upper segment gate driver (SU, SUB)
     "XMSU",     # bit switches and segment devices, sharing T, NBOOST and C
     "XMNgsl",   # lower segment gate driver (SL, SLB)
@@ -262,13 +262,17 @@ class Row:
             elements.append((x, x + 410, "nsdm" if kind == "p" else "psdm"))
             return x + 410 + GAP
 
-        for n, ((kind, body), group) in enumerate(itertools.groupby(found, key=lambda r: r[0][:2])):
-            group = list(group)
+        islands = [(key, list(group)) for key, group in itertools.groupby(found, key=lambda r: r[0][:2])]
+        for n, ((kind, body), group) in enumerate(islands):
             x += WELL_GAP if n else 0
             first = x
             span = sum(run_length(run) for _, run in group) + GAP * (len(group) - 1)
             tapped = ptap if kind == "n" else None  # an island of NMOS may lean on the row's last substrate tap
-            if tapped is None or x + span - tapped > TAP_EVERY:
+            # the last island of a row has its tap at its far end, so that it meets the island before it
+            late = n and n == len(islands) - 1 and (tapped is None or x + span - tapped > TAP_EVERY) and span <= TAP_EVERY
+            if late:
+                tapped = x + span + GAP
+            elif tapped is None or x + span - tapped > TAP_EVERY:
                 tapped, x = x, tap(x, kind, body)
             for (_, _, w), run in group:
                 if x + run_length(run) - tapped > TAP_EVERY:
@@ -285,6 +289,8 @@ class Row:
                 x = col + 145 + GAP
                 if col + 145 - tapped > TAP_EVERY:  # a chain longer than the tap pitch gets a tap beyond it too
                     tapped, x = x, tap(x, kind, body)
+            if late:
+                x = tap(x, kind, body)
             x -= GAP
             if kind == "p":
                 cell.box("nwell", first - 180, -180, x + 180, height + 180)
@@ -586,7 +592,8 @@ def draw():
         row.dx = x_stack
         shielded = [blocks[b][1].get(net, f"{blocks[b][0]}_{net}") for b, _ in segments for net in SHIELDED.get(b, [])]
         shielded = [net for net in shielded if net in row.nets()]
-        order = [net for net in row.nets() if net not in (vdd, vss) and net not in shielded]
+        count = lambda net: sum(n == net for _, n, _, _ in row.terms)  # the nets with most drops nearest the devices
+        order = sorted((net for net in row.nets() if net not in (vdd, vss) and net not in shielded), key=lambda net: -count(net))
         order += [net for net in (vdd, vss) if net in row.nets() or shielded and net == vss]
         for k, net in enumerate(shielded):
             order += [net, f"(shield){i}.{k}"]
@@ -658,7 +665,9 @@ def draw():
         net, xp = slices[0][1][pin], x_plate[pin]
         ys = [row.y[net] for row in stack if net in row.y]
         top.box("m3", n * pitch, b0, xp + SUPPLY // 2, b1)
-        top.riser(xp, ys, hi=b0 + 10, width=SUPPLY)
+        top.riser(xp, ys[:1], hi=b0 + 10, width=SUPPLY)  # the driver's output; below it, a gate or two
+        if ys[1:]:
+            top.riser(xp, ys, hi=ys[0])
         label("m3", net, xp, b0 + 200)
 
     # ties and bridges between tiles, slice rails out to the supply risers
