@@ -748,6 +748,7 @@ def picture(gds, png):
     lyp = pathlib.Path(__import__("os").environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
     if lyp.exists():
         view.load_layer_props(str(lyp))
+    view.set_config("text-visible", "false")
     view.max_hier()
     view.zoom_fit()
     view.save_image(str(png), 1600, 600)
