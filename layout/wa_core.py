@@ -159,7 +159,9 @@ class Cell:
     def riser(self, x, ys, lo=None, hi=None, width=300):
         """A met3 line at x through the tracks at ys (a via2 on each), from lo to hi if they reach further."""
         ends, half = list(ys) + [v for v in (lo, hi) if v is not None], max(width // 2, 165)  # as wide as its pads
-        self.box("m3", x - half, min(ends) - (165 if lo is None else 0), x + half, max(ends) + (165 if hi is None else 0))
+        y0, y1 = min(ends) - (165 if lo is None else 0), max(ends) + (165 if hi is None else 0)
+        grow = max(0, 730 - (y1 - y0)) // 10 * 5 + 5  # met3's least area
+        self.box("m3", x - half, y0 - grow, x + half, y1 + grow)
         for y in ys:
             self.via2(x, y, width)
 
@@ -448,24 +450,28 @@ def slice_tile(layout, name, circuits, slices, outside):
         if supply:
             use["to"] = min((i for i in range(len(rows)) if supply in rows[i].nets()), key=lambda i: abs(i - use["row"]))
 
-    # track order: the boost node, the lines from outside (each slice adds their drops), the other boosted nets,
-    # the other inner nets, the other pins, the supplies
+    # track order: the boost node, the lines from outside (each slice adds their drops) with a boosted net between
+    # two of them, the other boosted nets, the other inner nets, the other pins, the supplies
     for row in rows:
         nets = [net for net in row.nets() if net in tracked]
         lines = [net for net in nets if "land" in access.get(net, {}) and net not in riding]
-        row.order = [net for net in nets if net == nb] + lines + [net for net in nets if net in riding and net != nb]
+        others = [net for net in nets if net in riding and net != nb]
+        row.order = [net for net in nets if net == nb]
+        for k, net in enumerate(lines):
+            row.order += [net] + (others[k:k + 1] if k < len(lines) - 1 else [])
+        row.order += [net for net in others if net not in row.order]
         row.order += [net for net in nets if net not in row.order and net not in ports]
         row.order += [net for net in nets if net not in row.order and net not in supplies] + [net for net in nets if net in supplies]
     y = 0
     for row in rows:
         row.dy = y - row.top
         y = row.bottom() - ROW_GAP
-    # the met4 lines of one row spread over its height, so that they couple little
+    # the met4 lines of one row spread over its height, from its top to its foot, so that they couple little
     for i, row in enumerate(rows):
         mine = [pin for pin in row.order if "land" in access.get(pin, {}) and access[pin]["row"] == i]
-        top_y, low_y = row.dy + row.height - 200, row.bottom() + 165
-        for k, pin in enumerate(mine):
-            access[pin]["y4"] = (top_y - (top_y - low_y) * (2 * k + 1) // (2 * len(mine))) // 5 * 5
+        top_y, low_y = row.dy + row.height - 400, row.bottom() + 165
+        for k, pin in enumerate(mine):  # a line alone in its row stays at its track
+            access[pin]["y4"] = row.y[pin] if len(mine) == 1 else (top_y - (top_y - low_y) * k // (len(mine) - 1)) // 5 * 5
 
     # risers, by rows spanned; row -1 is the capacitors
     risers = []  # the supply tracks join at the ends of the array
@@ -653,7 +659,7 @@ def draw():
     for net, xs, y4, y2 in lines:
         for x in xs:
             top.via2(x, y2)
-            top.box("m3", x - 165, min(y2, y4) - 380, x + 165, max(y2, y4) + 380)
+            top.riser(x, [], lo=min(y2, y4) - 165, hi=max(y2, y4) + 165)
             top.via3(x, y4)
         ends = xs + [at[net]] if net in at else xs
         top.box("m4", min(ends) - 165, y4 - 150, max(ends) + 165, y4 + 150)
