@@ -24,8 +24,8 @@ MIM = "sky130_fd_pr__cap_mim_m3_1"
 
 # The floorplan. A row runs from the device named to the next row's, in netlist order.
 SLICE_ROWS = [  # from the capacitors down
+    "XMNNDb",   # Nd gate driver (PLATE, WS0), next to the plate bands
     "XMND",     # boost node pull-down
-    "XMNNDb",   # its gate driver (WS0, PLATE)
     "XMNgsu",   # upper segment gate driver (SU, SUB)
     "XMSU",     # bit switches and segment devices, sharing T, NBOOST and C
     "XMNgsl",   # lower segment gate driver (SL, SLB)

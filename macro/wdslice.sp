@@ -11,10 +11,6 @@
 * so nothing on this rail conducts with VGS > 0 while nb is below ground. The series device,
 * gated by the logic input, cuts that pull-down while its side rises, so the PMOS never fights it.
 
-* boost node pull-down
-* 5 um, so that when it is still on through the plate edge the boost is held near -50 mV at 1.98 V
-XMND nb ndg VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-
 * Nd gate driver
 * On release the gate is emptied to VSS through a pair that the plate's fall opens, so its charge
 * never lands on nb; after the plate edge the keeper carries the gate down with nb.
@@ -22,6 +18,10 @@ XMNNDb ndg_s PLATE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd
 XMNNDa ndg WS0 ndg_s VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNND ndg WS0 nb VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPND ndg WS0 VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+* boost node pull-down
+* 5 um, so that when it is still on through the plate edge the boost is held near -50 mV at 1.98 V
+XMND nb ndg VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * upper segment gate driver
 XMNgsu gsu gsux gsu_m VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
