@@ -1,5 +1,6 @@
-"""Order of the nominal-range boost across VDD: the core bench at 1.62, 1.80 and 1.98 V in one run."""
+"""Nominal-range boost against VDD: the core bench from 1.62 to 1.98 V in 60 mV steps, in one run."""
 
+import math
 import os
 import subprocess
 import sys
@@ -10,7 +11,8 @@ from meas.wavefile import WaveError
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "core.sp"
-SUPPLIES = (1.62, 1.80, 1.98)
+SUPPLIES = (1.62, 1.68, 1.74, 1.80, 1.86, 1.92, 1.98)
+ORDERED = ((1.62, 1.80), (1.80, 1.98))
 HARNESS = ["macro/halfcell.sp", "macro/bitcell.sp", "macro/rcell.sp", "macro/prech.sp", "macro/senseamp.sp"]
 END = 7.3e-9
 STOP = 5.6e-9
@@ -37,10 +39,32 @@ def deepest_mv(path):
     return 1000.0 * boosts(time, signals, None, STOP).min()
 
 
+def checked(depths, supplies):
+    """The depths at the given supplies, or ValueError if one is missing or not a number."""
+    values = []
+    for vdd in supplies:
+        value = depths.get(vdd)
+        if value is None or not math.isfinite(value):
+            raise ValueError(f"no boost at {vdd} V")
+        values.append(value)
+    return values
+
+
 def order(depths):
-    """How much deeper each supply's boost is than the one below it, in mV (positive = deeper)."""
-    return {f"deepening_{round(high * 100)}_mv": depths[low] - depths[high]
-            for low, high in zip(SUPPLIES, SUPPLIES[1:])}
+    """How much deeper the boost is at the upper supply of each ordered pair, in mV (positive = deeper)."""
+    figures = {}
+    for low, high in ORDERED:
+        at_low, at_high = checked(depths, (low, high))
+        figures[f"deepening_{round(high * 100)}_mv"] = at_low - at_high
+    return figures
+
+
+def max_step(depths, supplies=SUPPLIES):
+    """Largest change of the boost between neighbouring supplies, in mV, either way."""
+    values = checked(depths, supplies)
+    if len(values) < 2:
+        raise ValueError("fewer than two supplies")
+    return max(abs(high - low) for low, high in zip(values, values[1:]))
 
 
 def main():
@@ -73,6 +97,7 @@ def main():
 
     for name, value in order(depths).items():
         print(f"{name} = {value:.2f}")
+    print(f"max_step_mv = {max_step(depths):.2f}")
     return 0
 
 
