@@ -258,9 +258,79 @@ patched copies. The rows below record what changed. Figures are from the schemat
        of the core bench is not written yet, so these rows run the whole bench.
      - CI's wall time in the README.
 
-The drawn core passes KLayout's and Magic's DRC and matches its schematic, but its wiring
-(WEI 117 fF, SU, SUB, SL, SLB 68 to 115 fF, WS0 62 fF, every slice's NBOOST 19 fF) is several
-times what the schematic's drivers were sized for. At tt and 1.40 V the extracted core fires the
-plate at 4.45 ns, 1.5 ns later than the schematic, even with drivers two to three times larger,
-and its clamp does not return before WE falls. Until the core is resized for the drawn loads
-the macro's benches use the core's schematic (``wa_core_in_macro`` in the pending list).
+Review of the drawn core
+------------------------
+
+The first drawn core and its trials were read once more, and the repairs were worked through by
+hand as a plan before they were built. Figures are from ``doc/notes/wacore-drawn-loads.md`` and
+are from the extracted core unless they say otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R4-1
+     - high
+     - The layout script searched device orders and packed each block into one row over a
+       channel, so every shared line ran a track along each slice (WEI 94 fF, SUB 94 fF) and the
+       timing block was one row about 220 um long. Extracted, WDONE never rose before WE fell.
+     - ``layout/wa_core.py`` is a floorplan with no search: one slice tile folded into ten rows
+       and stepped 17 times, the shared lines on met4 dropping once into each slice, the timing
+       blocks (one file each in ``macro/``) drawn as short rows stacked beside the replica
+       slice. The drivers are sized for the drawn loads.
+     - The wiring table of the note (WEI 73.7 fF, WS0 68.2 fF, 2.61 pF in all); ``core_boost_low``
+       in ``signoff/wa_core.toml``, met at all five corners (-223 to -262 mV).
+   * - R4-2
+     - high
+     - In the low range Nd must let go just before the plate falls, within about 0.25 ns, and
+       two chains from the fire latch cannot hold that window over corners and loads.
+     - The plate gate drives are NAND gates of the replica slice's own Nd gate (``ndr``) and a
+       command node latched until WE falls, so the plate cannot fall while Nd conducts.
+     - Own row ``core_plate_lead`` (0 to 0.25 ns at 1.40 V): missed, 0.32 to 0.50 ns, because
+       ``ndr`` carries 30.6 fF and falls 0.1 ns behind the data slices' Nd gates (pending, with
+       four recorded trials).
+   * - R4-3
+     - high
+     - Releasing Nd pulled its gate charge into nb and lifted nb 120 to 180 mV just before the
+       plate edge.
+     - Nd's gate is emptied to VSS through a pair gated by WS0 and PLATE; a keeper then carries
+       it down with nb.
+     - ``core_boost_low`` and the weak-column rows on the extracted core.
+   * - R4-4
+     - high
+     - The nominal-range attenuation is a step (tt -122 mV at 1.66 V, -13 mV at 1.70 V).
+     - The release stage's current is graded (``macro/wbias.sp``, ``macro/release.sp``) and
+       ``core_order`` runs seven supplies from 1.62 to 1.98 V.
+     - Own row ``core_order_step`` (at most 60 mV between neighbouring supplies).
+   * - R4-5
+     - medium
+     - Folding the timing block would put WBIAS, wbn, rel_a and rel beside the plate driver's
+       fast edges.
+     - The bias and release rows are drawn away from the plate driver, with those nets between
+       VSS tracks and the stack and mirror devices side by side in one orientation.
+     - ``core.wbias_swing_mv`` on the extracted core.
+   * - R4-6
+     - medium
+     - The low-range boost sat at the deep edge of its window on the schematic and the weak
+       column at the shallow edge at ff_hot.
+     - The low-range capacitor is sized on the extracted core (23 fF).
+     - The mismatch rows and ``make core-mismatch`` on the extracted core; the weak column's
+       window is missed at ff_hot and snfp_cold (pending).
+   * - R4-7
+     - medium
+     - The drawn lines across the slices add write energy, which will rise once the macro
+       simulates the extracted core.
+     - The energy is measured on the extracted core; no further energy attempts until the rest
+       of the specification stands.
+     - ``write_energy`` on the extracted core (pending).
+   * - R4-8
+     - low
+     - A slice pitch of 8.42 um cannot sit under a bitcell column of 4 to 5 um.
+     - The pitch is not widened; two tiers of slices or a narrower tile come with the drawn
+       array.
+     - The slice pitch printed by ``make layout``: 8.10 um.

@@ -78,20 +78,66 @@ was (`core_weak_boost_mc` is even met), but raise the write energy from 8.76 to 
 1.8 V, mostly from the 17 slices' NANDs and pull-ups; at 0.15 um re-clamp length Nd is no longer
 released at 1.98 V.
 
-## Next steps
+## Third round: a floorplan, and the plate fired by the core's own edges
 
-- Decide the release and re-clamp as one timing scheme for both ranges: in the low range Nd must
-  let go just before the plate edge at every corner (a lead of 0.3 ns lets a fighting cell lift
-  its bitline 100 to 230 mV at ff_hot; a lag drains the boost), in the nominal range just after
-  the slow plate edge, and the re-clamp must follow the plate's own edge by about 1 ns with WDONE
-  before WE falls at ss_cold.
-- Trials G and I bound the release's lead over the plate edge from both sides: about 0.1 ns
-  drains the boost, 0.3 to 0.4 ns lets the weak column's cell lift its floating bitline at
-  ff_hot. A window of about 0.2 ns that moves with the corner is too narrow for two delay
-  chains to hold; the scheme needs the plate edge itself to end Nd's hold, or the bitline held
-  weakly between the release and the plate edge.
-- Keep Nd's gate charge out of nb (trial E); it is worth 120 to 180 mV of boost.
-- Then land the core together with `wa_core`'s layout key in the macro's configuration, and
-  judge every macro bench on the extracted core.
-- Earlier items still stand: the PLATEL capacitor (29 fF in trial B, 23 fF in F) costs nothing in
-  the nominal range, where PLATEL is held at VDD.
+The trials above showed that two delay chains cannot hold Nd's release inside its window just
+ahead of the plate edge, and that the old layout's search of device orders gave every shared line
+a track along each slice. Both were replaced.
+
+The circuit now sequences the low range from its own edges. The plate driver fires once the
+replica slice's own Nd gate (`ndr`, the slice's NDG port) has fallen, through gate drives that are
+NAND gates of `ndr` and a command node `cmdb`, which the detector on `ndr` sets and which holds
+until WE falls, because the replica's fighting cell lifts `ndr` again after the plate edge. In the
+nominal range `cmdb` is set by the plate command `ws1` instead. Nd's gate is emptied to VSS
+through a pair gated by WS0 and PLATE, so that path opens with the plate edge and a 1 um keeper
+then carries the gate down with nb. The re-clamp is three stages from the PLATE line itself, and
+WDONE follows it through one NAND with WE. The drivers were sized on the loaded copy described
+above: WE inverter 6/3 um, WEI 16/8 um, segment selects 12 um, fire latch pull-up 6 um, release
+pull-ups 6 um with 2 um pull-downs, the WS0 driver 24/12 um, the slices' decode NANDs 1.68 um and
+their gate-driver PMOS 2 um. The core bench drives WE through a 4x buffer, as strong as the
+controller's WE driver. The low-range capacitor grew from 15 to 23 fF (2.7 by 4.3 um).
+
+The layout script is now a floorplan with no search. The slice is one tile stepped 17 times, folded
+into ten rows named in the script by their first device (`SLICE_ROWS`), with nb and the nets held
+at it next to the capacitor straps. WEI, SU, SUB, SL, SLB and WS0 run on met4 along the array and
+drop once into each slice. The timing blocks are one row each, stacked beside the replica slice
+(plate outputs, plate gate drives, plate command, fire latch, selects, re-clamp, release, bias),
+with WBIAS, wbn, rel_a and rel between VSS tracks. The slice pitch is 8.10 um (7.78 um with the
+drivers of the previous round), and the core is 240.1 by 80.8 um.
+
+Extracted wiring, summed over every C element of the flat extracted netlist that touches the net
+(couplings counted at both ends), slice nets from slice 5, before (the layout of e5f852a) and now:
+
+| group | nets, before / now (fF) |
+|---|---|
+| shared lines | WEI 94.3 / 73.7, SU 84.5 / 67.9, SUB 93.5 / 72.2, SL 79.4 / 69.0, SLB 89.9 / 82.1, WS0 65.2 / 68.2, PLATE 47.9 / 80.0, PLATEL 61.0 / 71.1, WS1B 50.6 / ws1 6.4 |
+| slice | nb 14.9 / 15.5, t 2.5 / 2.8, c 2.6 / 2.9, bt 15.6 / 6.1, btb 18.9 / 10.2, bc 8.1 / 7.0, bcb 10.8 / 10.2, gbt 4.6 / 5.7, gbc 4.4 / 6.5, gsu 8.3 / 5.2, gsl 9.0 / 6.1, ndg 5.1 / 5.3 |
+| timing | web 25.5 / 19.7, det 7.8 / 9.0, fire 14.5 / 11.1, fireb 23.6 / 12.1, cmdb - / 23.3, gp 8.1 / 26.1, gn 26.7 / 17.3, gnl - / 11.0, ndr - / 30.6, rel 6.8 / 13.3, rel_a 12.3 / 8.7, relb 12.4 / 12.8, re-clamp stages 3.8 to 6.3 / 2.9 to 3.1, rec 13.8 / 10.3, wbias 3.3 / 12.6, wbn 4.2 / 7.3 |
+
+The whole core carries 2.61 pF of wiring against 2.74 pF before. PLATE now reaches a gate in
+every slice (the Nd-gate pair) and the re-clamp, so it gained 32 fF. The larger drivers of this
+round lengthen the timing rows, which is why cmdb, gp and ndr carry more than in the same floorplan
+drawn with the previous round's sizes (ndr 11.5 fF there).
+
+Results on the extracted core (`signoff sim signoff/wa_core.toml core --corner C --at vdd=1.4
+--at lowrange=1 --samples 0`, each trial with its own layout):
+
+| trial | change | boost, every written bitline | weak column | plate lead |
+|---|---|---|---|---|
+| J | this round's circuit with cmdb driving inverters into the plate gates | -228 to -265 mV, met at all five corners | -96 mV at ff_hot, -122 mV at snfp_cold | 0.39 (ff_hot) to 0.63 ns (ss_cold) |
+| K | plate gate drives made NAND gates of cmdb and ndr, so the edge is two stages after ndr | -223 to -262 mV, met at all five corners | -100 mV at ff_hot with 11.9 % of the pulse left, -127 mV at snfp_cold, -297 mV at ss_cold | 0.32 to 0.50 ns |
+| L | K with gp from cmdb alone, to unload ndr (23 fF of wiring) | -212 to -253 mV | -87 mV at ff_hot | 0.30 to 0.47 ns |
+| M | K with the keeper at 0.42 um and the pair at 3 um | -230 to -269 mV | -102 mV at ff_hot, -307 mV at ss_cold | 0.30 to 0.47 ns |
+
+K is what is committed. The locked row `core_boost_low` is met at every corner. The plate lead
+misses its 0.25 ns bound: ndr carries 30.6 fF of wiring, much of it beside gp, gn and cmdb, which
+switch the other way, so it falls 0.1 ns behind the data slices' Nd gates, and the two gate stages
+and the plate line take the rest. The weak column misses its window at ff_hot and snfp_cold. At
+ff_hot its fighting cell holds the half-bitline 55 to 70 mV above nb through the segment device and
+bit switch even while Nd is on, so the kick of about -200 mV on nb leaves the bitline near -100 mV,
+and the cell does not flip until late. At tt, ss_cold and fnsp_hot the weak cell now flips before
+the plate falls, while Nd still holds its bitline 46 to 53 mV above ground through the same
+switches, which is what `core_weak_held` reads.
+
+The macro configuration gives `wa_core` its layout, so every macro bench simulates this
+extraction.
