@@ -1,14 +1,4 @@
-"""Layout of the write-assist core wa_core, drawn with klayout.db from its SPICE netlists as a fixed floorplan.
-
-The slice is one tile, drawn once and stepped along the array, with the boost-replica slice at the edge next to
-the timing stack and a dummy capacitor at each end. Its devices are folded into the rows of SLICE_ROWS, each a
-run of devices in netlist order over a channel with one met2 track per net; a met3 riser joins the tracks of a
-net that lies in several rows. The boost capacitors sit above their slice on the plate bands (met3), their top
-plates strapped on met4 to the boost node's riser. A line shared by the slices runs on met4 along the array and
-drops once into each slice, onto a short track in the row of the devices it drives. The timing blocks and the
-plate driver are rows of the same kind, with one track per net, stacked as STACK lists them beside the replica
-slice; met3 risers join their tracks and carry the shared lines up to their met4.
-"""
+"""Layout of the write-assist core wa_core, drawn with klayout.db from its SPICE netlists as a fixed floorplan."""
 import itertools
 import pathlib
 import re
