@@ -23,7 +23,7 @@ XMNcm cmd cmdb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 
 * Gate drives, each a NAND of cmdb and the replica's Nd gate, so the low-range edge is two stages
 * after Nd lets go; cmdb then holds them once the replica's fighting cell lifts NDR again. In the
-* nominal range NDR falls after the plate has fired.
+* nominal range the first of NDR and WS1 fires the plate.
 XMPgpd gp NDR VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMPgp gp cmdb VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMNgpd gp NDR gp_s VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94

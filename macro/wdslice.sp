@@ -64,11 +64,11 @@ XMNgbcx gbcx gbc gbc_mx VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0
 XMPgbc gbc bcb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMPgbcx gbcx bc VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* Cboost in two parts against about 70 fF of boosted load (half-bitline, T, NBOOST, junctions
-* and the gates that follow NBOOST): 10 fF on PLATE fires in both ranges, 15 fF on PLATEL in the
-* low range only, so the nominal range swings less charge that Nd then throws away
-XCBL nb PLATEL sky130_fd_pr__cap_mim_m3_1 w=2.7 l=4.3
-XCB nb PLATE sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24
+* Cboost in two parts against the boosted load with its drawn wiring (half-bitline, T, NBOOST,
+* junctions, the gates that follow NBOOST): 14.6 fF on PLATE fires in both ranges, 18.4 fF on
+* PLATEL in the low range only, so the nominal range swings less charge that Nd then throws away
+XCBL nb PLATEL sky130_fd_pr__cap_mim_m3_1 w=2.7 l=3.4
+XCB nb PLATE sky130_fd_pr__cap_mim_m3_1 w=2.7 l=2.7
 
 * local decode: the data inverter, the true side's pull-up and inverter
 XMPwd wdb WD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
