@@ -284,14 +284,15 @@ are from the extracted core unless they say otherwise.
        blocks (one file each in ``macro/``) drawn as short rows stacked beside the replica
        slice. The drivers are sized for the drawn loads.
      - The wiring table of the note (WEI 73.7 fF, WS0 68.2 fF, 2.61 pF in all); ``core_boost_low``
-       in ``signoff/wa_core.toml``, met at all five corners (-223 to -262 mV).
+       in ``signoff/wa_core.toml``, met at all five corners (-216 to -255 mV in the core bench runs of
+       the note).
    * - R4-2
      - high
      - In the low range Nd must let go just before the plate falls, within about 0.25 ns, and
        two chains from the fire latch cannot hold that window over corners and loads.
      - The plate gate drives are NAND gates of the replica slice's own Nd gate (``ndr``) and a
        command node latched until WE falls, so the plate cannot fall while Nd conducts.
-     - Own row ``core_plate_lead`` (0 to 0.25 ns at 1.40 V): missed, 0.32 to 0.50 ns, because
+     - Own row ``core_plate_lead`` (0 to 0.25 ns at 1.40 V): missed, 0.30 to 0.49 ns, because
        ``ndr`` carries 30.6 fF and falls 0.1 ns behind the data slices' Nd gates (pending, with
        four recorded trials).
    * - R4-3
@@ -304,9 +305,11 @@ are from the extracted core unless they say otherwise.
    * - R4-4
      - high
      - The nominal-range attenuation is a step (tt -122 mV at 1.66 V, -13 mV at 1.70 V).
-     - The release stage's current is graded (``macro/wbias.sp``, ``macro/release.sp``) and
-       ``core_order`` runs seven supplies from 1.62 to 1.98 V.
-     - Own row ``core_order_step`` (at most 60 mV between neighbouring supplies).
+     - Not fixed yet. ``core_order`` runs seven supplies from 1.62 to 1.98 V, and the nominal
+       plate command was slowed so the depth at 1.62 V meets its row; the graded release law
+       (a degenerated stack current) is not built.
+     - Own row ``core_order_step`` (at most 60 mV between neighbouring supplies): missed, a step
+       of 131 to 151 mV at tt and the cold corners (pending).
    * - R4-5
      - medium
      - Folding the timing block would put WBIAS, wbn, rel_a and rel beside the plate driver's
@@ -318,7 +321,7 @@ are from the extracted core unless they say otherwise.
      - medium
      - The low-range boost sat at the deep edge of its window on the schematic and the weak
        column at the shallow edge at ff_hot.
-     - The low-range capacitor is sized on the extracted core (23 fF).
+     - The capacitors are sized on the extracted core: 14.6 fF on PLATE and 18.4 fF on PLATEL.
      - The mismatch rows and ``make core-mismatch`` on the extracted core; the weak column's
        window is missed at ff_hot and snfp_cold (pending).
    * - R4-7

@@ -132,23 +132,23 @@ Each column has its own boost node (NBOOST), a pull-down Nd that holds it at gro
 boost capacitor in two parts. A write pulls the selected half-bitline to ground through the
 segment device, the bit switch and Nd. A replica column, loaded like a data half-bitline and
 held in a fighting state by its edge cell, shows when the bitlines have reached ground. Its
-detector sets a fire latch that stays set until WE falls, and every later edge starts from that
-latch:
+detector sets a fire latch that stays set until WE falls, and the edges follow from it:
 
-| edge | path from the latch | low range | nominal range |
+| edge | path | low range | nominal range |
 |---|---|---|---|
-| Nd released | a release stage that a bias current pulls up, then the WS0 line and each slice's gate driver | full current, ahead of the plate | current falls as VDD rises, so the release slips behind the plate edge |
-| plate falls | four inverters, WS1B and the plate drivers | both plate lines, hard edge | PLATE only (10 fF a column), about 0.3 ns edge; PLATEL (15 fF) is held at VDD |
-| Nd clamps again | five long-channel stages after WS1B | holds the bitline at ground until the wordline falls | the same |
-| WDONE | two stages after the clamp | ends the write | the same |
+| Nd released | the release stage (`release`), which a bias current pulls up, then the WS0 line and each slice's gate driver | full current | the current falls as VDD rises, so the release slips behind the plate command |
+| plate falls | the plate gate drives, NAND gates of the replica slice's own Nd gate (`ndr`) and a command node latched until WE falls | fired by `ndr`, so the plate cannot fall while Nd conducts; both plate lines, hard edge | the first of `ndr` and the plate command (`platecmd`, six stages after the fire latch); PLATE only (14.6 fF a column), slower edge; PLATEL (18.4 fF) is held at VDD |
+| Nd clamps again | three stages from the PLATE line (`reclamp`) | holds the bitline at ground until the wordline falls | the same |
+| WDONE | one NAND with WE after the clamp | ends the write | the same |
 
-The bias for the release stage is a reference current less a mirror of a four-NFET stack's
-current, turned onto a PMOS diode (WBIAS). The stack conducts once VDD clears a threshold, so
-above its knee the release current drops to a floor and Nd drains most of the kick. On the
-schematic core bench the boost is about -120 to -145 mV at 1.62 V at tt and the cold corners and
-about -16 mV at 1.98 V everywhere, against -230 to -300 mV at 1.40 V in the low range. The
-knee is steep, so most of that change happens within 0.2 V of VDD
-(`doc/notes/wacore-attenuation-order.md`).
+When Nd lets go, its gate is emptied to VSS through a pair gated by WS0 and PLATE, so the gate's
+charge does not land on the boost node; once the plate falls, a keeper carries the gate down with
+the boost node. The bias for the release stage is a reference current less a mirror of a
+four-NFET stack's current, turned onto a PMOS diode (WBIAS). The stack conducts once VDD clears a
+threshold, so above its knee the release current drops to a floor and Nd drains most of the kick.
+On the extracted core the boost is -138 to -156 mV at 1.62 V at tt and the cold corners, and
+-16 to -18 mV at 1.98 V, against -216 to -255 mV at 1.40 V in the low range. The knee is steep,
+so the change happens within one 60 mV step (`doc/notes/wacore-attenuation-order.md`).
 
 ## Tools
 
