@@ -124,7 +124,7 @@ def main(argv=None):
     header = ["corner", "VDD (V)", "lowrange", "worst (mV)", "deepest (mV)", "column", "shallowest (mV)",
               "column", "window"]
     text = ["# Core bench boost against VDD", "",
-            f"Schematic, bench `{BENCH}`, every written bitline of the boosted write, from `make boost-sweep` "
+            f"{sweep.source(config)}, bench `{BENCH}`, every written bitline of the boosted write, from `make boost-sweep` "
             "(signoff output in `boost-sweep.log`). RANGE is high (lowrange = 1) up to 1.58 V and low from 1.62 V. "
             "The worst figure is the extreme nearest to the range's bound, which is -300 to -150 mV in the low range "
             "and -100 mV in the nominal range. The window is judged only where a row sets it.", "",

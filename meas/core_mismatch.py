@@ -67,7 +67,7 @@ def main(argv=None):
                             missing or ""])
 
     text = ["# Core bench boost under mismatch", "",
-            f"Schematic, bench `{args.bench}`, {args.samples} fixed-seed mismatch samples at each corner and supply, "
+            f"{sweep.source(config)}, bench `{args.bench}`, {args.samples} fixed-seed mismatch samples at each corner and supply, "
             f"from `make core-mismatch` (signoff output in `core-mismatch.log`). Lowest and highest are taken over "
             "the samples and every written bitline. A sample is outside when any of its bitlines is, and the run "
             "without mismatch is listed as sample none but left out of the counts.", "",

@@ -129,7 +129,7 @@ def main(argv=None):
                                      "; ".join(b.text() for b in found) or "no row", inside or ""])
 
     text = ["# Benches at the crossings", "",
-            "Schematic, each block's shortest bench once without mismatch, from `make crossings` (signoff output "
+            f"{sweep.source(config)}, each block's shortest bench once without mismatch, from `make crossings` (signoff output "
             "in `crossings.log`). Crossings (a) and (b) are the locked ss_cold and ff_hot corners at 1.40 V in the "
             "low range. Crossing (c) sets the MIM capacitors to the corner opposite to the transistors, at 1.40 V "
             "in the low range and at 1.98 V in the nominal range. A bound is listed where a row of the "

@@ -119,7 +119,7 @@ def main(argv=None):
                            sweep.number(access), "pass" if passed else "fail", problem or ""])
 
     text = ["# Shortest clock period of the rw bench", "",
-            "Schematic, bench `rw` with its `tck` changed on a copy of the deck, from `make min-period` "
+            f"{sweep.source(config)}, bench `rw` with its `tck` changed on a copy of the deck, from `make min-period` "
             f"(signoff output in `min-period.log`). Each condition is bisected over {args.steps} trials. "
             "A trial passes with 0 errors, and a trial that gave no figure counts as failed. "
             "The access time is the slowest read of the trial.", "",

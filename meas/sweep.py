@@ -195,6 +195,14 @@ def load_config(path=CONFIG):
     return merged
 
 
+def source(config):
+    """How the macro's benches see the write-assist core: from its drawn layout or its schematic."""
+    cells = [cell for cell in config.get("cell", []) if cell.get("name") == "wa_core"]
+    if not cells:
+        raise SweepError("no wa_core cell in the configuration")
+    return "Extracted write-assist core (the rest schematic)" if cells[0].get("layout") else "Schematic"
+
+
 def bench_entry(config, name):
     for bench in config.get("bench", []):
         if bench["name"] == name:

@@ -76,3 +76,15 @@ def test_trial_deck_gets_its_own_period(tmp_path):
     assert 'post = "python3 -m meas.rw"' in config.read_text()
     with pytest.raises(sweep.SweepError):
         trial_config(tmp_path, "* rw\n.param t0=2n\n", 3.25, "python3 -m meas.rw")
+
+
+def test_source_follows_the_core_layout():
+    drawn = {"cell": [{"name": "prech"}, {"name": "wa_core", "layout": "build/gds/wa_core.gds"}]}
+    plain = {"cell": [{"name": "wa_core"}]}
+    assert sweep.source(drawn).startswith("Extracted")
+    assert sweep.source(plain) == "Schematic"
+
+
+def test_source_without_the_core_fails():
+    with pytest.raises(sweep.SweepError):
+        sweep.source({"cell": [{"name": "prech"}]})

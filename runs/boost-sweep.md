@@ -1,6 +1,6 @@
 # Core bench boost against VDD
 
-Schematic, bench `core`, every written bitline of the boosted write, from `make boost-sweep` (signoff output in `boost-sweep.log`). RANGE is high (lowrange = 1) up to 1.58 V and low from 1.62 V. The worst figure is the extreme nearest to the range's bound, which is -300 to -150 mV in the low range and -100 mV in the nominal range. The window is judged only where a row sets it.
+Extracted write-assist core (the rest schematic), bench `core`, every written bitline of the boosted write, from `make boost-sweep` (signoff output in `boost-sweep.log`). RANGE is high (lowrange = 1) up to 1.58 V and low from 1.62 V. The worst figure is the extreme nearest to the range's bound, which is -300 to -150 mV in the low range and -100 mV in the nominal range. The window is judged only where a row sets it.
 
 | corner | VDD (V) | lowrange | worst (mV) | deepest (mV) | column | shallowest (mV) | column | window |
 |---|---|---|---|---|---|---|---|---|
