@@ -29,78 +29,72 @@ core sit between the halves, so every bitline carries eight cells.
 
 ## Results
 
-The macro's figures below come from the clean-clone run of `.ci/run` whose table is
-`runs/signoff-table.md`. Every one is from the schematic. The write-assist core is drawn
-(`layout/wa_core.py`) and passes DRC and LVS in `signoff/wa_core.toml`, but its extracted netlist
-is too slow to complete a write (see below), so the macro's benches still use the core's
-schematic, and the rows that name the extracted core are held on the schematic for now. Rows
-marked unmet stand in `signoff/pending`.
+The figures below come from the clean-clone run of `.ci/run` on revision 21db186, whose table is
+`runs/signoff-table.md`. The write-assist core is drawn (`layout/wa_core.py`) and every macro
+bench simulates its extraction (Magic, capacitance only); the other blocks are schematics, which is
+why signoff's table says "on the schematic" for every row. `signoff/wa_core.toml` signs off the
+drawn core alone: DRC (KLayout and Magic), LVS, its planted layout fault and its locked row all
+pass there (SIGNOFF PASS). Rows marked unmet stand in `signoff/pending`.
 
 | row | specification | worst figure | where | status |
 |---|---|---|---|---|
-| read access, nominal range | at most 4.0 ns at 1.62 V | 2.21 ns | ss_cold | met (schematic core) |
-| read access, low range | at most 9.0 ns at 1.40 V | 3.30 ns | ss_cold | met (schematic core) |
-| boost at 1.40 V, low range | -150 to -300 mV | -295.7 mV (shallowest -220.5 mV) | ss_cold (ff_hot) | met (schematic core) |
-| boost at 1.98 V, nominal range | no deeper than -100 mV | -30.3 mV | ss_cold | met (schematic core) |
+| read access, nominal range | at most 4.0 ns at 1.62 V | 2.23 ns | ss_cold | met |
+| read access, low range | at most 9.0 ns at 1.40 V | 3.28 ns | ss_cold | met |
+| boost at 1.40 V, low range (`rw`) | -150 to -300 mV | -250.7 mV (shallowest -206.9 mV) | ss_cold | met |
+| boost at 1.40 V, the core alone (`signoff/wa_core.toml`) | -150 to -300 mV | -216 to -255 mV | every corner | met |
+| boost at 1.98 V, nominal range | no deeper than -100 mV | -17.9 mV | snfp_cold | met |
 | read SNM, 40 samples, mean | at least 50 mV | 309.8 mV | fnsp_hot, 1.40 V | met |
 | read SNM, mean - 4 sigma | at least 50 mV | 273.3 mV (sigma 9.1 mV) | fnsp_hot, 1.40 V | met |
-| boosted write, 40 samples | at least 20 % of the pulse left | 90.7 % | snfp_cold, 1.40 V | met |
-| energy per 16-bit write | at most 7 pJ | 8.76 pJ | tt, 1.8 V | unmet |
+| boosted write, 40 samples | at least 20 % of the pulse left | 79.7 % | snfp_cold, 1.40 V | met |
+| energy per 16-bit write | at most 7 pJ | 17.0 pJ | tt, 1.8 V | unmet |
 | writes and reads, tt, nominal and low range | 0 errors | 0 | every corner | met |
 | Wbias start-up | at most 100 ns | 42.8 ns | tt | met |
 | model, self-test bench, reset test, flow | | not built | | unmet |
-| stretch: boosted write at 1.30 V | at least 20 % | 92.7 % | ff_hot | met |
+| stretch: boosted write at 1.30 V | at least 20 % | 79.8 % | ff_hot | met |
 | stretch: cell leakage | at most 1 nA per bit | 0.25 nA | ff_hot, 1.62 V | met |
 
-Rows of the project's own:
+Rows of the project's own, all on the core bench unless they say otherwise:
 
 | row | bound | worst figure | where |
 |---|---|---|---|
-| split on SA and SAB as SAE rises, nominal range | at least 120 mV | 277.5 mV | fnsp_hot, 1.62 V |
-| the same, low range | at least 120 mV | 216.9 mV | ss_cold, 1.40 V |
+| split on SA and SAB as SAE rises, nominal range (`rw`) | at least 120 mV | 253.8 mV | ff_hot, 1.62 V |
+| the same, low range | at least 120 mV | 215.6 mV | tt, 1.40 V |
 | sense-amplifier offset sigma, 40 samples | at most 10 mV | 6.1 mV | ss_cold, 1.40 V |
 | power-up with the cycle latch set | 0 errors | 0 | tt |
-| core bench boost, every written bitline, 1.40 V | -150 to -300 mV | -296.2 mV | ss_cold |
-| core bench, weakened cell's boost, 1.40 V | -150 to -300 mV | -154.5 mV | ff_hot |
-| core bench, weakened cell's pulse left | at least 20 % | 62.6 % | ff_hot |
-| core bench, weakened cell's bitline after its flip | at most 30 mV | -4.2 mV | snfp_cold |
-| core bench boost at 1.62 V (tt, ss_cold, snfp_cold) | -250 to -80 mV | -120.4 mV | snfp_cold |
-| core bench boost at 1.98 V | no deeper than -100 mV | -17.2 mV | ss_cold |
-| boost at 1.80 V against 1.62 V | no deeper | 2.06 mV deeper | fnsp_hot (unmet, also ff_hot) |
-| boost at 1.98 V against 1.80 V | at most 15 mV deeper | 1.98 mV | ss_cold |
+| boost, every written bitline, 1.40 V | -150 to -300 mV | -255.4 mV | ss_cold |
+| weakened cell's boost, 1.40 V | -150 to -300 mV | -93.3 mV | ff_hot (unmet, also snfp_cold) |
+| weakened cell's pulse left | at least 20 % | no flip | ff_hot (unmet) |
+| weakened cell's bitline after its flip | at most 30 mV | 53 mV | fnsp_hot (unmet, no value at ff_hot) |
+| Nd's lead over the low-range plate | 0 to 0.25 ns | 0.49 ns | ss_cold (unmet at every corner) |
+| boost at 1.62 V (tt, ss_cold, snfp_cold) | -250 to -80 mV | -137.1 mV | snfp_cold |
+| boost at 1.98 V | no deeper than -100 mV | -17.6 mV | ss_cold |
+| boost at 1.80 V against 1.62 V | no deeper | 1.99 mV deeper | fnsp_hot (unmet, also ff_hot) |
+| boost at 1.98 V against 1.80 V | at most 15 mV deeper | 2.08 mV | ss_cold |
+| largest boost step between supplies 60 mV apart, 1.62 to 1.98 V | at most 60 mV | 151.0 mV | ss_cold (unmet, also tt, snfp_cold) |
 | unselected cells after six boosted writes | 0 flips | 0 | ff_hot, 1.60 V |
-| core bench boost, 40 samples, 1.40 V | -150 to -300 mV | -301.8 mV | ss_cold (unmet) |
-| weakened cell's boost, 40 samples, 1.40 V | -150 to -300 mV | -307.7 mV | ss_cold (unmet, also -145.6 mV at ff_hot) |
-| core bench boost, 40 samples, 1.98 V | no deeper than -100 mV | -17.7 mV | ss_cold |
+| boost, 40 samples, 1.40 V | -150 to -300 mV | -263.0 mV | ss_cold |
+| weakened cell's boost, 40 samples, 1.40 V | -150 to -300 mV | -86.6 mV | ff_hot (unmet) |
+| boost, 40 samples, 1.98 V | no deeper than -100 mV | -18.1 mV | ss_cold |
 
-The drawn core (231.6 by 96.5 um, slice pitch 8.42 um, each slice drawn with its switches beside
-their gate drivers so that the nets held at the boost node carry 2 to 9 fF) still carries more
-wiring than its drivers were sized for: WEI 94 fF, SU, SUB, SL and SLB 79 to 94 fF and WS0
-65 fF, from Magic's extraction in the `signoff run signoff/wa_core.toml` of `.ci/run`. Simulated
-extracted there, its clamp and WDONE do not return before WE falls at any corner, so its row
-`core_boost_low` gives no value, and is listed. Extracted trial copies with larger drivers, Nd's
-gate drained to VSS before the plate edge and a larger low-range capacitor meet that row at all
-five corners (-217 to -255 mV), but not yet the weak column's and the nominal range's rows; `doc/notes/wacore-drawn-loads.md` gives each trial.
+The drawn core is 240.1 by 80.8 um with a slice pitch of 8.10 um and carries 2.61 pF of
+wiring (WEI 73.7 fF, WS0 68.2 fF, PLATE 80.0 fF). The weakened cell of the core bench, which
+writes only with the assist, is not written at ff_hot on the extracted core, and the plate falls
+0.3 to 0.5 ns after Nd's gate, not within 0.25 ns (`doc/notes/wacore-drawn-loads.md`). The write
+energy rose from 8.76 pJ on the schematic to 17.0 pJ with the drawn core's wiring.
 
-The boost sweep (`runs/boost-sweep.md`, schematic) shows the attenuation as a step: at tt the
-boost is -122 mV at 1.66 V and -13 mV at 1.70 V. The crossings (`runs/crossings.md`) are inside
-their rows except at ff with the MIM capacitors high, where the boost at 1.40 V reaches
--307 mV in the core bench and -313.5 mV in `rw`.
+The boost sweep (`runs/boost-sweep.md`, extracted core) shows the nominal-range attenuation as a
+step: at tt the boost is -145.9 mV at 1.66 V and -13.7 mV at 1.70 V. At ss_cold and 1.30 to
+1.34 V in the low range the write does not finish before WE falls in the core bench.
 
-The shortest clock period with no error in `rw` (`runs/min-period.md`, schematic, a bisection of
-five trials per condition) is 3.69 ns at tt and 1.80 V, 5.56 ns at ss_cold and 1.62 V, and
-8.75 ns at ss_cold and 1.40 V in the low range; the longest failing trials were 3.50, 5.38 and
-8.50 ns.
+The crossings (`runs/crossings.md`), the shortest clock period (`runs/min-period.md`) and
+`make core-mismatch` (`runs/core-mismatch.md`) were recorded on the schematic core and have not
+been run again on the extracted core. On the schematic, the shortest clock period with no error
+in `rw` was 3.69 ns at tt and 1.80 V, 5.56 ns at ss_cold and 1.62 V, and 8.75 ns at ss_cold and
+1.40 V.
 
-`make core-mismatch` (`runs/core-mismatch.md`, schematic, 40 fixed-seed samples at every corner)
-keeps every written bitline inside its window at 1.40 V in the low range except at ss_cold, where
-14 of 40 samples reach past -300 mV (deepest -302.1 mV), and at 1.98 V the deepest sample is
--17.8 mV. The run without mismatch is not part of that target and is listed as not run.
-
-The clean-clone `.ci/run` of revision a432f93 took 28.6 minutes of wall time on 8 cores
-(124 CPU-minutes). One single-sample core-bench run takes about 25 CPU-seconds on the schematic,
-and on the extracted core about 40 CPU-seconds after a two-minute extraction. On a 2-core machine
-the run would take about 2.5 times as long.
+The clean-clone `.ci/run` of revision 21db186 took 31.1 minutes of wall time on 8 cores
+(143 CPU-minutes). Each whole-macro run holds about 3.5 GB, so `make test` runs at most one
+simulation per 4 GB of memory. On a 2-core machine the run would take about 2.5 times as long.
 
 ## Operation
 
