@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # A whole-macro run holds about 3.5 GB, so parallel runs are limited by memory as well as cores.
 JOBS ?= $(shell python3 -c "import os; gib = os.sysconf('SC_PAGE_SIZE') * os.sysconf('SC_PHYS_PAGES') / 2**30; print(max(1, min(os.cpu_count(), int(gib // 4))))")
 
-.PHONY: setup main test pytest signoff sim decks pattern16 wmargin-nominal clean
+.PHONY: setup main test pytest signoff sim decks pattern16 sequencing-ramp wmargin-nominal clean
 
 setup:
 	python3 -m pip install --no-cache-dir -q -r requirements.txt
@@ -37,6 +37,15 @@ pattern16: decks
 	python3 -m meas.record build/pattern16/spec/pattern16/tt/post.log runs/pattern16.md \
 	  "pattern16: 16 distinct words at tt" \
 	  "Schematic, bench pattern16 at tt (1.8 V, 27 C, RANGE low), made by make pattern16."
+
+# 16 words written at 1.80 V, VDD ramped to 1.40 V and back with RANGE raised and dropped in
+# idle cycles, then all words read back at tt; the table is kept, failures too
+sequencing-ramp: decks
+	mkdir -p runs
+	signoff sim $(RECORDS) sequencing --corner tt --out build/sequencing 2>&1 | tee runs/sequencing-ramp.log
+	python3 -m meas.record build/sequencing/spec/sequencing/tt/post.log runs/sequencing-ramp.md \
+	  "sequencing-ramp: RANGE toggled across a VDD ramp, all words read back at tt" \
+	  "Extracted write-assist core (the rest schematic), bench sequencing at tt (27 C): 16 words written at 1.80 V with RANGE low, VDD ramped to 1.40 V in idle cycles, RANGE raised at 1.40 V and dropped before VDD returns to 1.80 V, then all 16 words read back; made by make sequencing-ramp."
 
 # the write at the hardest corner of the nominal range, where the boost is attenuated
 wmargin-nominal: decks
@@ -89,3 +98,8 @@ layout:
 
 layout-png: layout
 	$(PYTHON_EXE) layout/wa_core.py build/gds/wa_core.gds --png doc/wa_core_layout.png
+
+# the weakest accessed cell that still writes, with the assist and without it, at snfp_cold
+.PHONY: assist-gain
+assist-gain: decks
+	python3 -m meas.assist_gain --jobs $(SWEEP_JOBS) --work $(SWEEP_WORK)/assist-gain --record $(RECORD)
