@@ -37,6 +37,11 @@ module bist_marchc (
   localparam logic [2:0] R0_ANY    = 3'd5;
   localparam logic [2:0] DRAIN     = 3'd6;
 
+  // elements that step down from word 15
+  function automatic logic descending(input logic [2:0] index);
+    return (index == R0W1_DOWN) || (index == R1W0_DOWN);
+  endfunction
+
   logic       start_last;
   logic       running;
   logic       done;
@@ -60,7 +65,7 @@ module bist_marchc (
     op_read  = 1'b0;
     op_value = 1'b0;
     op_last  = 1'b1;
-    unique case (element)
+    case (element)
       W0_ANY: begin
         op_value = 1'b0;
       end
@@ -85,7 +90,7 @@ module bist_marchc (
     endcase
   end
 
-  assign down        = (element == R0W1_DOWN) || (element == R1W0_DOWN);
+  assign down        = descending(element);
   assign element_end = down ? (addr == 4'd0) : (addr == 4'd15);
 
   // sequencer
@@ -137,8 +142,7 @@ module bist_marchc (
           second <= 1'b0;
           if (element_end) begin
             element <= element + 3'd1;
-            // the two down elements start at the top word
-            addr <= (element == R1W0_UP || element == R0W1_DOWN) ? 4'd15 : 4'd0;
+            addr    <= descending(element + 3'd1) ? 4'd15 : 4'd0;
           end else begin
             addr <= down ? addr - 4'd1 : addr + 4'd1;
           end
