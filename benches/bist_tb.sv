@@ -147,8 +147,9 @@ module bist_tb;
       $display("case %s: %s, %0d cycles, ok%s", name, seen, cycles, note);
     end else begin
       failures++;
+      note = flags_ok ? "" : ", flags wrong";
       $display("case %s: %s, wanted %s, %0d cycles (wanted %0d)%s, FAILED", name, seen, wanted,
-               cycles, RUN_CYCLES, flags_ok ? "" : ", flags wrong");
+               cycles, RUN_CYCLES, note);
     end
 
     // START is still high and must not begin another run
