@@ -3,7 +3,7 @@
 
 module bist_tb;
 
-  localparam int CASES = 26;
+  localparam int CASES = 27;
   localparam int RUN_CYCLES = 161;
   localparam int CYCLE_LIMIT = 1000;
   localparam int NONE = -1;
@@ -209,6 +209,8 @@ module bist_tb;
     run_case("idempotent_down0_w9_w5",  IDEMPOTENT_DOWN0, 9, 14,  5,  0,    5, 1'b0);
     run_case("idempotent_down1_w4_w10", IDEMPOTENT_DOWN1, 4,  7, 10, 11,   10, 1'b0);
     run_case("idempotent_down1_w14_w0", IDEMPOTENT_DOWN1, 14, 7,  0, 11,    0, 1'b0);
+    // seen only by the last read of the run
+    run_case("idempotent_down1_w0_w15", IDEMPOTENT_DOWN1, 0,  3, 15,  3,   15, 1'b0);
 
     // both cells in word 7, bits 2 and 9
     run_case("word_invert_up_w7",       INVERT_UP,        7,  2,  7,  9,    7, 1'b0);

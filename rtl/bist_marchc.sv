@@ -128,7 +128,7 @@ module bist_marchc (
           fail_addr <= check_addr;
         end
 
-        check       <= op_read && (element != DRAIN);
+        check       <= op_read;
         check_value <= op_value;
         check_addr  <= addr;
 
