@@ -45,7 +45,7 @@ if [ "$bench" = bist ]; then
   cases=$(sed -n 's/^bist: \([0-9][0-9]*\) cases$/\1/p' "$log")
   [ -n "$cases" ] || fail "no case count in the log"
   names=$(grep '^case ' "$log" | cut -d: -f1 | sort -u | wc -l)
-  [ "$names" -eq "$cases" ] || fail "$names cases printed a result of $cases"
+  [ "$names" -eq "$cases" ] || fail "only $names of $cases cases printed a result"
 fi
 last=$(grep -E '^[a-z_]+ = ' "$log" | tail -n 1)
 [[ "$last" =~ ^$figure\ =\ [0-9]+$ ]] || fail "the last figure line is not '$figure = N'"
