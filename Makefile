@@ -77,11 +77,18 @@ PERIOD_STEPS ?= 5
 PERIOD_CONDITIONS ?= tt:1.80:0:2.0:8.0 ss_cold:1.62:0:2.0:8.0 ss_cold:1.40:1:4.0:12.0
 CROSS_BENCHES ?= core rsnm saoffset startup rw
 
-.PHONY: boost-sweep core-mismatch min-period crossings
+MISUSE_SUPPLIES ?= 1.62 1.70 1.80 1.90 1.98
+
+.PHONY: boost-sweep range-misuse core-mismatch min-period crossings
 
 boost-sweep:
 	python3 -m meas.boost_sweep --corners "$(SWEEP_CORNERS)" --low "$(BOOST_LOW)" --nominal "$(BOOST_NOMINAL)" \
 	  --jobs $(SWEEP_JOBS) --work $(SWEEP_WORK)/boost-sweep --record $(RECORD)
+
+# RANGE left high above the low range, as the datasheet forbids: the boost it gives
+range-misuse:
+	python3 -m meas.boost_sweep --name range-misuse --corners "$(SWEEP_CORNERS)" --low "$(MISUSE_SUPPLIES)" --nominal "" \
+	  --jobs $(SWEEP_JOBS) --work $(SWEEP_WORK)/range-misuse --record $(RECORD)
 
 core-mismatch:
 	python3 -m meas.core_mismatch --bench $(MISMATCH_BENCH) --corners "$(SWEEP_CORNERS)" \

@@ -238,20 +238,25 @@ def wmargin_deck():
 
 
 def energy_deck():
-    deck = Deck("energy: a write that flips all 16 bits, then two idle cycles", "8n")
+    deck = Deck("energy: a write that flips all 16 bits, two idle cycles, then a read of the word", "8n")
     deck.memory = {0: ~WORD & MASK}
     deck.write(0, WORD)
     deck.idle()
     deck.idle()
+    deck.read(0)
     # t0 = 2 ns and an 8 ns period. The write cycle is charged from its clock edge to the next;
-    # idle current is the mean over the last whole idle period, clock running.
+    # idle current is the mean over the last whole idle period, clock running. The read is
+    # charged up to the run's end, 0.3 ns short of its next edge, by when its precharge is done.
     control = [
         "meas tran charge_write integ i(vdd) from=2n to=10n",
         "meas tran charge_idle integ i(vdd) from=17.7n to=25.7n",
+        "meas tran charge_read integ i(vdd) from=26n to=33.7n",
         "meas tran supply avg v(vdd) from=2n to=10n",
         "let e_write_pj = -charge_write*supply*1e12",
+        "let e_read_pj = -charge_read*supply*1e12",
         "let idle_ua = -charge_idle/8e-9*1e6",
         'echo "e_write_pj = $&e_write_pj"',
+        'echo "e_read_pj = $&e_read_pj"',
         'echo "idle_ua = $&idle_ua"',
     ]
     return deck.render(["vdd", "i(vdd)"], control)

@@ -92,6 +92,15 @@ def plot(config, curves, path):
     plt.close(figure)
 
 
+def range_text(low, nominal):
+    parts = []
+    for level, text in (("high (lowrange = 1)", low), ("low (lowrange = 0)", nominal)):
+        supplies = sweep.volts(text)
+        if supplies:
+            parts.append(f"RANGE is {level} from {min(supplies):.2f} to {max(supplies):.2f} V.")
+    return " ".join(parts)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corners", required=True)
@@ -100,11 +109,12 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--work", required=True)
     parser.add_argument("--record", required=True)
+    parser.add_argument("--name", default="boost-sweep", help="name of the record and its make target")
     args = parser.parse_args(argv)
 
     config = sweep.load_config()
     corners = args.corners.replace(",", " ").split()
-    work, record, log = sweep.folders(args, "boost-sweep")
+    work, record, log = sweep.folders(args, args.name)
 
     runs, points = [], []
     for lowrange, supplies in ((1, sweep.volts(args.low)), (0, sweep.volts(args.nominal))):
@@ -124,17 +134,17 @@ def main(argv=None):
     header = ["corner", "VDD (V)", "lowrange", "worst (mV)", "deepest (mV)", "column", "shallowest (mV)",
               "column", "window"]
     text = ["# Core bench boost against VDD", "",
-            f"{sweep.source(config)}, bench `{BENCH}`, every written bitline of the boosted write, from `make boost-sweep` "
-            "(signoff output in `boost-sweep.log`). RANGE is high (lowrange = 1) up to 1.58 V and low from 1.62 V. "
+            f"{sweep.source(config)}, bench `{BENCH}`, every written bitline of the boosted write, from `make {args.name}` "
+            f"(signoff output in `{args.name}.log`). {range_text(args.low, args.nominal)} "
             "The worst figure is the extreme nearest to the range's bound, which is -300 to -150 mV in the low range "
             "and -100 mV in the nominal range. The window is judged only where a row sets it.", "",
             sweep.table(header, rows)]
     if failed:
         text += ["", f"{failed} of {len(rows)} points gave no figure.", ""]
-    (record / "boost-sweep.md").write_text("\n".join(text))
+    (record / f"{args.name}.md").write_text("\n".join(text))
     if curves:
-        plot(config, curves, record / "boost-sweep.png")
-    print(f"boost-sweep: {len(rows)} points, {failed} failed; table in {record / 'boost-sweep.md'}")
+        plot(config, curves, record / f"{args.name}.png")
+    print(f"{args.name}: {len(rows)} points, {failed} failed; table in {record / (args.name + '.md')}")
     return 1 if failed else 0
 
 
