@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # A whole-macro run holds about 3.5 GB, so parallel runs are limited by memory as well as cores.
 JOBS ?= $(shell python3 -c "import os; gib = os.sysconf('SC_PAGE_SIZE') * os.sysconf('SC_PHYS_PAGES') / 2**30; print(max(1, min(os.cpu_count(), int(gib // 4))))")
 
-.PHONY: setup main test pytest signoff sim decks pattern16 wmargin-nominal clean
+.PHONY: setup main test pytest signoff sim decks pattern16 wmargin-nominal flow clean
 
 setup:
 	python3 -m pip install --no-cache-dir -q -r requirements.txt
@@ -43,6 +43,10 @@ wmargin-nominal: decks
 	mkdir -p runs
 	signoff sim -j $(JOBS) $(CONFIG) wmargin --corner snfp_cold --at vdd=1.62,1.98 --at lowrange=0 \
 	  --samples 40 --out build/wmargin-nominal 2>&1 | tee runs/wmargin-nominal.log
+
+# the self-test controller through OpenROAD-flow-scripts, into build/flow
+flow:
+	flow/run.sh build/flow
 
 clean:
 	rm -rf build
