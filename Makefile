@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # A whole-macro run holds about 3.5 GB, so parallel runs are limited by memory as well as cores.
 JOBS ?= $(shell python3 -c "import os; gib = os.sysconf('SC_PAGE_SIZE') * os.sysconf('SC_PHYS_PAGES') / 2**30; print(max(1, min(os.cpu_count(), int(gib // 4))))")
 
-.PHONY: setup main test pytest signoff sim decks pattern16 sequencing-ramp wmargin-nominal bist-bench bist-reset clean
+.PHONY: setup main test pytest signoff sim decks pattern16 sequencing-ramp wmargin-nominal bist-bench bist-reset flow clean
 
 setup:
 	python3 -m pip install --no-cache-dir -q -r requirements.txt
@@ -59,6 +59,10 @@ bist-bench:
 
 bist-reset:
 	benches/bist.sh bist_reset
+
+# the self-test controller through OpenROAD-flow-scripts, into build/flow
+flow:
+	flow/run.sh build/flow
 
 clean:
 	rm -rf build
