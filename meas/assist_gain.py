@@ -20,7 +20,7 @@ RECORDS = "benches/records.toml"
 CORNER = "snfp_cold"
 SLICES = 16
 ACCESSED = "xc0u0 blu0 blbu0 wl vdd 0 bitcell"
-GRID = [round(0.05 * step, 3) for step in range(10)]
+GRID = [round(0.05 * step, 3) for step in range(15)]
 
 OFFSET_CELL = """
 * accessed cell with a gate offset dvt: the pass gates see their wordline dvt lower and the pull-ups
@@ -260,6 +260,14 @@ def main(argv=None):
         sigma_text = "" if passed is None else f"{1000 * passed / sigma_mv:.2f}"
         fail_text = "beyond the grid" if failed is None else f"{1000 * failed:.1f}"
         rows.append([bench, f"{vdd:.2f}", pass_text, sigma_text, fail_text])
+    pulses = []
+    for bench, found in (("assist", runs), ("noassist", other)):
+        for vdd in supplies:
+            widths = [run.figures["wl_ns"][0] for run in found
+                      if math.isclose(run.vdd(), vdd) and not run.problem and "wl_ns" in run.figures]
+            if widths:
+                pulses.append([("with assist" if bench == "assist" else "without assist"), f"{vdd:.2f}",
+                               f"{min(widths):.3f}", f"{max(widths):.3f}"])
     points = []
     for (bench, vdd), found in sorted(results.items()):
         for offset in sorted(found):
@@ -283,6 +291,12 @@ def main(argv=None):
         sweep.table(["core", "VDD (V)", "largest offset that writes (mV)", "in sigma", "first failing offset (mV)"],
                     [[("with assist" if row[0] == "assist" else "without assist"), *row[1:]] for row in rows]),
         "",
+        "The wordline pulse is set by the replica slice, which keeps its boost capacitors in both copies. "
+        "Without the data slices' capacitors on PLATE the plate falls sooner, and WDONE with it, so the pulse "
+        f"is a little shorter there. {late_text(other)}",
+        "",
+        sweep.table(["core", "VDD (V)", "shortest pulse (ns)", "longest pulse (ns)"], pulses),
+        "",
         "## Flip time against the offset",
         "",
         sweep.table(["core", "VDD (V)", "offset (mV)", "flip time after WL (ns)"], points),
@@ -290,6 +304,19 @@ def main(argv=None):
     (record / "assist-gain.md").write_text("\n".join(text) + "\n")
     plot(results, record / "assist-gain.png")
     return 0
+
+
+def late_text(runs):
+    """Whether a cell that failed without the assist would have flipped with a longer pulse."""
+    failed = [run for run in runs if written(run) is None and not run.problem]
+    late = [run for run in failed if run.figures["q_end_mv"][0] < 500.0 * run.vdd()]
+    if not failed:
+        return "No grid point failed without the assist."
+    if not late:
+        return (f"None of the {len(failed)} grid points that fail without the assist has flipped by the end "
+                "of the run, 7.2 ns, so the shorter pulse does not decide a failure.")
+    return (f"{len(late)} of the {len(failed)} grid points that fail without the assist flip after the wordline "
+            "falls, so there the shorter pulse may decide the result.")
 
 
 def plot(results, path):
