@@ -1,0 +1,186 @@
+# sram16x16 datasheet
+
+The sram16x16 macro is a 16-word by 16-bit single-port SRAM for SKY130 with one supply. It runs
+in two supply ranges chosen by a static RANGE pin: the nominal range, 1.62 to 1.98 V, and a low
+range, 1.40 to 1.60 V, meant for the idle state of the logic around it. Writes use a capacitive
+negative-bitline assist. In each column a MIM capacitor kicks the written bitline below ground once
+it has been pulled to ground, which lets a weak cell flip at low supply. The kick (the boost) is
+full in the low range and is cut back as VDD rises in the nominal range, so that the write path's
+gates never see more than 2.1 V.
+
+Every figure below names the run that made it and whether it comes from the schematic, from the
+extracted layout of the write-assist core (the rest of the macro is schematic), or from the
+real-number model. "CI run" means the clean-clone run of `.ci/run` whose table is
+`runs/signoff-table.md` (revision FILL_REVISION). The corners are those of the sign-off:
+
+| corner | process | temperature | role |
+|---|---|---|---|
+| tt | typical | 27 C | typical |
+| ss_cold | slow NMOS, slow PMOS | 0 C | slowest read and write |
+| ff_hot | fast NMOS, fast PMOS | 85 C | leakage, read disturb |
+| snfp_cold | slow NMOS, fast PMOS | 0 C | hardest write |
+| fnsp_hot | fast NMOS, slow PMOS | 85 C | hardest read stability |
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| CLK | in | a rising edge starts a cycle |
+| CEN | in | chip enable, active low, sampled at the CLK rise; high gives an idle cycle |
+| WEN | in | 0 writes, 1 reads, sampled at the CLK rise |
+| A[3:0] | in | word address, sampled at the CLK rise |
+| D[15:0] | in | write data, sampled at the CLK rise |
+| Q[15:0] | out | read data, rated into 10 fF; changes only in read cycles |
+| RANGE | in | static supply range: 0 for the nominal range, 1 for the low range |
+| VDD, VSS | supply | one supply for the array and the periphery |
+
+## Operation
+
+Each rising CLK edge samples CEN, WEN, A and D. The macro then times its own cycle: a read raises
+one wordline, fires the sense amplifiers from a replica column and opens the output latch, so Q moves
+once, one access time after the edge, and then holds. A write raises the wordline, pulls one
+bitline of every column to ground and boosts it below ground, then ends on its own once the plate of
+the boost capacitors has fallen. Idle cycles (CEN high) and writes leave Q unchanged.
+
+The macro has no reset. After the supply comes up, one idle clock (CEN high) must come before the
+first access. It brings the cycle latch and the bitlines to their precharged state from whatever
+state the ramp left (the `powerup` bench of the CI run: a ramp with the cycle latch set and every
+bitline low, one idle clock, then writes and reads with 0 errors at tt).
+
+## Operating conditions
+
+| parameter | RANGE = 0 (nominal) | RANGE = 1 (low) |
+|---|---|---|
+| VDD | 1.62 to 1.98 V | 1.40 to 1.60 V |
+| temperature | 0 to 85 C | 0 to 85 C |
+| Q load | 10 fF | 10 fF |
+| input edges | 100 ps, from a sky130_fd_sc_hd buffer | 100 ps |
+| clock period, at least | see the timing table | see the timing table |
+
+### Changing the supply range
+
+RANGE selects how the write assist is timed, so it must match VDD whenever a write can happen.
+Going to the low range, the macro must be idle (CEN high), VDD is lowered to 1.60 V or less, and
+only then RANGE is raised. Going back, RANGE is dropped first, then VDD is raised, and the first write
+must wait 100 ns after VDD has settled, because the release bias (Wbias) settles within that time
+(42.8 ns at tt in the CI run's `startup` bench, from the supply ramp or from RANGE falling). Reads
+may follow at once.
+
+`make sequencing-ramp` (`runs/sequencing-ramp.md`, extracted core, tt) checks this at tt: 16 words
+are written at 1.80 V, VDD ramps to 1.40 V in idle cycles, RANGE is raised at 1.40 V and dropped
+again before VDD returns to 1.80 V, and all 16 words read back with 0 errors.
+
+RANGE = 1 above 1.60 V is outside the datasheet. The assist then runs at full strength at the
+higher supply (`make range-misuse`, `runs/range-misuse.md`, extracted core): FILL_MISUSE
+RANGE = 0 below 1.62 V writes with an attenuated boost and is characterised, not guaranteed.
+
+## Timing
+
+All times are from the CLK pin and to the Q pins, both at half the supply.
+
+Read access time, CLK rise to valid Q into 10 fF, worst read of the CI run's `rw` bench (extracted
+write-assist core, the rest schematic):
+
+<!-- generated: access -->
+<!-- end generated: access -->
+
+The specification allows 4.0 ns at 1.62 V and 9.0 ns at 1.40 V.
+
+Minimum clock period, from `make min-period` (`runs/min-period.md`, FILL_PERIOD_SOURCE): the `rw` bench
+with its clock period bisected, a trial passing with 0 errors.
+
+| condition | shortest passing period (ns) | longest failing period (ns) |
+|---|---|---|
+FILL_PERIOD_ROWS
+
+Setup and hold of the inputs to the CLK rise, from the `setuphold` bench (`runs/setup-hold.md`,
+schematic input flops and controller). One data edge on every input at once is moved across the
+clock edge in 25 ps steps. Setup holds when every flop takes the new value no more than 10 % later
+than with early data, hold when every flop keeps the old value within 10 % of VDD. A negative time
+means that the edge may come after the clock (setup) or before it (hold).
+
+FILL_SETUP_HOLD
+
+## Write assist
+
+The boost is the lowest voltage that a written bitline reaches below ground. In the CI run's `rw`
+bench (every written bitline of the macro, extracted core):
+
+<!-- generated: boost -->
+<!-- end generated: boost -->
+
+The specification asks for -150 to -300 mV at 1.40 V and for no deeper than -100 mV at 1.98 V.
+"Gate stress" is VDD plus the boost's depth, which stays below 2.1 V.
+
+![Boost against VDD](../runs/boost-sweep.png)
+
+The boost against VDD at every corner is in `runs/boost-sweep.md` (`make boost-sweep`, extracted
+core, core bench). In the low range it deepens steadily with VDD, from about -200 mV at 1.30 V to
+about -290 mV at 1.58 V (ss_cold). In the nominal range it is a step. Below the step it is -137 to
+-166 mV at the cold corners and tt, and above it -13 to -18 mV. The step lies between 1.66 and
+1.70 V at tt, between 1.70 and 1.74 V at snfp_cold and between 1.74 and 1.78 V at ss_cold. At the
+hot corners the boost is already attenuated at 1.62 V. In the nominal range the slowest cell of a
+word still flips with about 90 % of the wordline pulse left at snfp_cold, at 1.62 and 1.98 V with 40
+mismatch samples (`runs/wmargin-nominal.md`, schematic, recorded before the core was drawn). The step
+is not the graded attenuation that the design aims at, and it stays open in `signoff/pending`.
+
+### What the assist buys
+
+`make assist-gain` (`runs/assist-gain.md`, extracted core, snfp_cold, low range) weakens the
+accessed cell step by step, with a gate offset against the write on both pass gates and both
+pull-ups, and finds the largest offset at which the write still completes, once with the assist
+and once with it cut (each data slice's Nd held on and its capacitors tied to VDD, in a copy of
+the extracted core). One sigma of the pass gate's threshold mismatch is FILL_SIGMA mV (a 40-sample
+fixed-seed run of the `pgvt` bench at snfp_cold).
+
+FILL_GAIN
+
+![Flip time against the weakening](../runs/assist-gain.png)
+
+## Power
+
+From the CI run's `energy` and `leak` benches (extracted core, the rest schematic). The write cycle
+flips all 16 bits, the read follows two idle cycles, and the idle current is the mean over a whole
+idle cycle with the clock running at 8 ns.
+
+<!-- generated: power -->
+<!-- end generated: power -->
+
+The write energy misses the specification's 7 pJ. The drawn write-assist core's 2.6 pF of wiring
+adds about 7 pJ to the schematic's figure. The row stays open in `signoff/pending`.
+
+## Self-test
+
+`rtl/bist_marchc.sv` is a March C- controller that sits between the user's logic and the macro. While
+idle it passes the user's CEN, WEN, A and D through. A rising edge on BIST_START makes it take the
+pins and run the six March C- elements over solid words, one operation per clock: up w0, up r0 w1,
+up r1 w0, down r0 w1, down r1 w0, up r0. It compares each read at the next rising edge, so the
+access time must stay below one clock period. BIST_DONE rises FILL_BIST_CYCLES cycles after the edge
+that samples BIST_START, together with BIST_PASS or BIST_FAIL, and BIST_FAIL_ADDR holds the first
+failing address. `doc/bist.md` has its ports.
+
+| port | direction | function |
+|---|---|---|
+| RST_N | in | asynchronous reset, active low |
+| BIST_START | in | a rising edge starts one run |
+| BIST_DONE | out | high from the end of a run to the next start |
+| BIST_PASS, BIST_FAIL | out | result, valid while BIST_DONE is high |
+| BIST_FAIL_ADDR[3:0] | out | first failing address |
+
+Coverage, from the `bist` bench of the CI run (Verilator, around the real-number model, faults planted
+in the model's storage by the bench): a clean memory passes, and stuck-at 0 and 1, transition up and
+down, inversion coupling and idempotent coupling between words all fail with the right first address.
+Solid words cannot see coupling between two bits of one word where the aggressor forces the value that
+every write already gives the victim, so two such cases stay listed as misses. Data backgrounds for
+intra-word coupling are a later mode. After reset, every output is known in every cycle (the
+`bist_reset` bench in Icarus: 0 unknown outputs).
+
+The controller goes through the stock OpenROAD flow on sky130hd at the macro's shortest cycle
+(FILL_FLOW_PERIOD ns), with a 5 % derate early and late, at the slow (ss, 100 C, 1.60 V) and fast
+(ff, -40 C, 1.95 V) libraries: FILL_FLOW.
+
+## Real-number model
+
+`model/sram16x16_rnm.sv` behaves as the macro at its pins and gives the access time, the boost and
+write success from VDD, RANGE and the corner's coefficients, which the `model` bench fits at each
+corner from block simulations of the extracted core. FILL_MODEL
