@@ -4,7 +4,7 @@
 module bist_tb;
 
   localparam int CASES = 27;
-  localparam int RUN_CYCLES = 161;
+  localparam int RUN_CYCLES = 162;
   localparam int CYCLE_LIMIT = 1000;
   localparam int NONE = -1;
 

@@ -1,8 +1,9 @@
 // March C- self-test controller for the sram16x16 macro.
 // A rising BIST_START takes the macro's pins from the user side and runs the six March C- elements
-// over solid all-zero and all-one words, one operation per clock. Each read is compared at the next
-// rising edge, and the first address that reads wrong is kept. BIST_DONE then rises with BIST_PASS
-// or BIST_FAIL, and the user side drives the macro again.
+// over solid all-zero and all-one words, one operation per clock. The sequencer works one operation
+// ahead of the macro, which is driven from registers, and the Q of each read is sampled at the next
+// rising edge and compared a cycle later, keeping the first address that reads wrong. BIST_DONE then
+// rises with BIST_PASS or BIST_FAIL, and the user side drives the macro again.
 
 module bist_marchc (
   input  logic        CLK,
@@ -28,7 +29,7 @@ module bist_marchc (
   input  logic [15:0] Q
 );
 
-  // elements; DRAIN waits one cycle for the compare of the last read
+  // elements; DRAIN lets the last read reach its compare
   localparam logic [2:0] W0_ANY    = 3'd0;
   localparam logic [2:0] R0W1_UP   = 3'd1;
   localparam logic [2:0] R1W0_UP   = 3'd2;
@@ -43,23 +44,40 @@ module bist_marchc (
   endfunction
 
   logic       start_last;
+  logic       start;
   logic       running;
+  logic       finish;
   logic       done;
   logic       failed;
   logic [3:0] fail_addr;
+
+  // next operation
   logic [2:0] element;
   logic       second;
-  logic [3:0] addr;
-  logic       check;
-  logic       check_value;
-  logic [3:0] check_addr;
+  logic [3:0] count;
+  logic       count_last;
+  logic       step;
+
+  // operation at the macro
+  logic       bist_access;
+  logic       bist_read;
+  logic       bist_value;
+  logic [3:0] bist_addr;
+
+  // read at the macro, then its Q sampled
+  logic        flight_zero;
+  logic        flight_one;
+  logic [3:0]  flight_addr;
+  logic        expect_zero;
+  logic        expect_one;
+  logic [3:0]  check_addr;
+  logic [15:0] q_sample;
+  logic        mismatch;
 
   // operation of the current element and step
   logic op_read;
   logic op_value;
   logic op_last;
-  logic down;
-  logic element_end;
 
   always_comb begin
     op_read  = 1'b0;
@@ -90,63 +108,94 @@ module bist_marchc (
     endcase
   end
 
-  assign down        = descending(element);
-  assign element_end = down ? (addr == 4'd0) : (addr == 4'd15);
+  assign start  = BIST_START && !start_last && !running;
+  assign step   = (running || start) && (element != DRAIN);
+  assign finish = running && (element == DRAIN) && !bist_access && !flight_zero && !flight_one;
 
-  // sequencer
+  // run control
   always_ff @(posedge CLK or negedge RST_N) begin
     if (!RST_N) begin
-      start_last  <= 1'b0;
-      running     <= 1'b0;
-      done        <= 1'b0;
-      failed      <= 1'b0;
-      fail_addr   <= 4'd0;
-      element     <= W0_ANY;
-      second      <= 1'b0;
-      addr        <= 4'd0;
-      check       <= 1'b0;
-      check_value <= 1'b0;
-      check_addr  <= 4'd0;
+      start_last <= 1'b0;
+      running    <= 1'b0;
+      done       <= 1'b0;
     end else begin
       start_last <= BIST_START;
+      if (start) begin
+        running <= 1'b1;
+        done    <= 1'b0;
+      end else if (finish) begin
+        running <= 1'b0;
+        done    <= 1'b1;
+      end
+    end
+  end
 
-      if (!running) begin
-        if (BIST_START && !start_last) begin
-          running   <= 1'b1;
-          done      <= 1'b0;
-          failed    <= 1'b0;
-          fail_addr <= 4'd0;
-          element   <= W0_ANY;
-          second    <= 1'b0;
-          addr      <= 4'd0;
-        end
-        check <= 1'b0;
+  // Every element walks the count from 0 to 15 and wraps, and the descending ones drive its
+  // complement, so the next address never waits for the end-of-element decision.
+  always_ff @(posedge CLK or negedge RST_N) begin
+    if (!RST_N) begin
+      element    <= W0_ANY;
+      second     <= 1'b0;
+      count      <= 4'd0;
+      count_last <= 1'b0;
+    end else if (step) begin
+      if (!op_last) begin
+        second <= 1'b1;
       end else begin
-        // read data of the previous cycle
-        if (check && (Q != {16{check_value}}) && !failed) begin
-          failed    <= 1'b1;
-          fail_addr <= check_addr;
-        end
+        second     <= 1'b0;
+        count      <= count + 4'd1;
+        count_last <= (count == 4'd14);
+        if (count_last) element <= element + 3'd1;
+      end
+    end else if (finish) begin
+      element <= W0_ANY;
+    end
+  end
 
-        check       <= op_read;
-        check_value <= op_value;
-        check_addr  <= addr;
+  // macro-side registers, loaded from the next operation
+  always_ff @(posedge CLK or negedge RST_N) begin
+    if (!RST_N) begin
+      bist_access <= 1'b0;
+      bist_read   <= 1'b0;
+      bist_value  <= 1'b0;
+      bist_addr   <= 4'd0;
+    end else if (running || start) begin
+      bist_access <= (element != DRAIN);
+      bist_read   <= op_read;
+      bist_value  <= op_value;
+      bist_addr   <= descending(element) ? ~count : count;
+    end
+  end
 
-        if (element == DRAIN) begin
-          running <= 1'b0;
-          done    <= 1'b1;
-          element <= W0_ANY;
-        end else if (!op_last) begin
-          second <= 1'b1;
-        end else begin
-          second <= 1'b0;
-          if (element_end) begin
-            element <= element + 3'd1;
-            addr    <= descending(element + 3'd1) ? 4'd15 : 4'd0;
-          end else begin
-            addr <= down ? addr - 4'd1 : addr + 4'd1;
-          end
-        end
+  // Q is sampled at the edge after the read and compared in the cycle after that, because the
+  // macro's access time leaves too little of the slow-corner cycle for the reduction of Q.
+  assign mismatch = (expect_zero && (q_sample != 16'h0000)) || (expect_one && (q_sample != 16'hffff));
+
+  always_ff @(posedge CLK or negedge RST_N) begin
+    if (!RST_N) begin
+      flight_zero <= 1'b0;
+      flight_one  <= 1'b0;
+      flight_addr <= 4'd0;
+      expect_zero <= 1'b0;
+      expect_one  <= 1'b0;
+      check_addr  <= 4'd0;
+      q_sample    <= 16'h0000;
+      failed      <= 1'b0;
+      fail_addr   <= 4'd0;
+    end else begin
+      flight_zero <= bist_read && !bist_value;
+      flight_one  <= bist_read && bist_value;
+      flight_addr <= bist_addr;
+      expect_zero <= flight_zero;
+      expect_one  <= flight_one;
+      check_addr  <= flight_addr;
+      q_sample    <= Q;
+      if (start) begin
+        failed    <= 1'b0;
+        fail_addr <= 4'd0;
+      end else if (mismatch && !failed) begin
+        failed    <= 1'b1;
+        fail_addr <= check_addr;
       end
     end
   end
@@ -154,10 +203,10 @@ module bist_marchc (
   // pin multiplexer
   always_comb begin
     if (running) begin
-      CEN = (element == DRAIN);
-      WEN = op_read;
-      A   = addr;
-      D   = {16{op_value}};
+      CEN = !bist_access;
+      WEN = bist_read;
+      A   = bist_addr;
+      D   = {16{bist_value}};
     end else begin
       CEN = USER_CEN;
       WEN = USER_WEN;
