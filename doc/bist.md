@@ -15,11 +15,27 @@ user side. The macro's Q is wired to the user and to the controller alike.
 | 4 | down | r1, w0 |
 | 5 | up | r0 |
 
-A run takes 160 operations and one more cycle in which the last read is compared, so BIST_DONE
-rises 161 cycles after the edge that samples BIST_START. Because the macro's Q is valid one access
-time after the rising edge of a read, each read is compared at the following rising edge, which
-needs the access time to stay below one clock period. The first address that reads wrong is kept in
-BIST_FAIL_ADDR, and the run carries on to the end so that its length never depends on the memory.
+A run takes 160 operations and two more cycles, in which the last read is sampled and compared,
+so BIST_DONE rises 162 cycles after the edge that samples BIST_START. The first address that reads
+wrong is kept in BIST_FAIL_ADDR, and the run carries on to the end so that its length never depends
+on the memory.
+
+The controller drives CEN, WEN, A and D from its own registers, which the sequencer loads one
+operation ahead of the macro. Only the choice between those registers and the user side is
+combinational. The address comes from a counter that runs from 0 to 15 in every element, with a
+registered flag for its last word, and the descending elements put its complement on A. A read of
+word 5 goes through the controller as follows.
+
+| rising edge | read of word 5 |
+|---|---|
+| n | the read is loaded into the macro-side registers |
+| n + 1 | the macro takes the read, and Q is valid one access time later |
+| n + 2 | Q is sampled |
+| n + 3 | the sample is compared with the expected word, and word 5 is kept if nothing failed before |
+
+The access time must stay below one clock period. We sample Q before comparing it because the
+controller runs at the macro's shortest cycle, where at the slow corner Q arrives too late for the
+16-bit compare and the capture of the failing address in the same cycle.
 
 ## Ports
 
