@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # A whole-macro run holds about 3.5 GB, so parallel runs are limited by memory as well as cores.
 JOBS ?= $(shell python3 -c "import os; gib = os.sysconf('SC_PAGE_SIZE') * os.sysconf('SC_PHYS_PAGES') / 2**30; print(max(1, min(os.cpu_count(), int(gib // 4))))")
 
-.PHONY: setup main test pytest signoff sim decks pattern16 sequencing-ramp wmargin-nominal bist-bench bist-reset flow clean
+.PHONY: setup main test pytest signoff sim decks pattern16 sequencing-ramp setup-hold wmargin-nominal bist-bench bist-reset flow clean
 
 setup:
 	python3 -m pip install --no-cache-dir -q -r requirements.txt
@@ -46,6 +46,12 @@ sequencing-ramp: decks
 	python3 -m meas.record build/sequencing/spec/sequencing/tt/post.log runs/sequencing-ramp.md \
 	  "sequencing-ramp: RANGE toggled across a VDD ramp, all words read back at tt" \
 	  "Extracted write-assist core (the rest schematic), bench sequencing at tt (27 C): 16 words written at 1.80 V with RANGE low, VDD ramped to 1.40 V in idle cycles, RANGE raised at 1.40 V and dropped before VDD returns to 1.80 V, then all 16 words read back; made by make sequencing-ramp."
+
+# setup and hold of A, D, WEN and CEN at tt and ss_cold, both ranges' supplies
+setup-hold:
+	mkdir -p runs
+	signoff sim -j $(SWEEP_JOBS) $(RECORDS) setuphold --corner tt,ss_cold --at vdd=1.80,1.62,1.40 --out build/setuphold 2>&1 | tee runs/setup-hold.log
+	python3 -m meas.setup_hold --record build/setuphold runs/setup-hold.md
 
 # the write at the hardest corner of the nominal range, where the boost is attenuated
 wmargin-nominal: decks

@@ -37,5 +37,6 @@ set_output_delay {*}$outside -max [expr {0.3 * $period}] $status
 set_output_delay {*}$outside -min 0.0 $status
 
 # The macro's input flops, right beside the controller, sample CEN, WEN, A and D at the same edge.
+# Their hold is up to 0.28 ns (ss_cold, 1.40 V, runs/setup-hold.md), so the outputs must hold 0.3 ns.
 set_output_delay {*}$outside -max [expr {0.2 * $period}] $macro_side
-set_output_delay {*}$outside -min -0.1 $macro_side
+set_output_delay {*}$outside -min -0.3 $macro_side

@@ -123,7 +123,44 @@ def hold_offset(table, rise, offsets, outputs):
     return passed
 
 
+def record(out, path):
+    """A table for runs/ from the post.log of every run folder under a signoff sim --out folder."""
+    rows = []
+    for folder in sorted((Path(out) / "spec" / "setuphold").iterdir()):
+        log = folder / "post.log"
+        if not log.is_file():
+            raise WaveError(f"{folder}: no post.log")
+        figures = dict(line.split(" = ") for line in log.read_text().splitlines() if " = " in line)
+        corner, _, vdd = folder.name.partition("_vdd_")
+        try:
+            cells = [f"{float(figures[f'{kind}_{group}_ps']):.0f}" for group in GROUPS for kind in ("setup", "hold")]
+        except (KeyError, ValueError) as error:
+            raise WaveError(f"{log}: figure {error} missing or garbled") from None
+        rows.append([corner, vdd] + cells)
+    if not rows:
+        raise WaveError(f"no run folders under {out}")
+    header = ["corner", "VDD (V)"] + [f"{kind} {group.upper()} (ps)" for group in GROUPS for kind in ("setup", "hold")]
+    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    lines += ["| " + " | ".join(row) + " |" for row in rows]
+    text = ["# Setup and hold of the macro's inputs", "",
+            "Schematic input flops (inreg) and controller (ctrl) with their clock buffer, bench `setuphold`, "
+            "from `make setup-hold` (signoff output in `setup-hold.log`). One data edge on all 22 inputs at "
+            "once is sent -300 to +700 ps from the clock edge in 25 ps steps, in both directions; times are "
+            "taken at the pins. Setup holds when every flop of the group takes the new value no more than "
+            "10 % later than with the earliest edge, hold when it keeps the old value within 10 % of VDD. "
+            "A negative setup time means that the data may come after the clock edge. RANGE plays no part "
+            "in these flops, so each supply is run with RANGE low.", "", "\n".join(lines), ""]
+    Path(path).write_text("\n".join(text))
+
+
 def main():
+    if len(sys.argv) == 4 and sys.argv[1] == "--record":
+        try:
+            record(sys.argv[2], sys.argv[3])
+        except (OSError, WaveError) as error:
+            print(f"setup_hold: {error}", file=sys.stderr)
+            return 1
+        return 0
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
         figures = analyse(folder)
