@@ -86,3 +86,27 @@ def test_truncated_run_fails(tmp_path):
     path.write_text("\n".join(lines[:-1] + [lines[-1].rsplit(" ", 3)[0]]) + "\n")
     with pytest.raises(WaveError):
         setup_hold.analyse(tmp_path)
+
+
+def write_post(out, name, text):
+    folder = out / "spec" / "setuphold" / name
+    folder.mkdir(parents=True)
+    (folder / "post.log").write_text(text)
+
+
+def test_record_lists_every_run(tmp_path):
+    figures = "".join(f"{kind}_{group}_ps = {value}\n" for group, value in (("a", 30), ("d", 40), ("wen", 50), ("cen", 60))
+                      for kind in ("setup", "hold"))
+    write_post(tmp_path, "tt_vdd_1.62", figures)
+    write_post(tmp_path, "ss_cold_vdd_1.4", figures.replace("60", "90"))
+    out = tmp_path / "record.md"
+    setup_hold.record(tmp_path, out)
+    text = out.read_text()
+    assert "| tt | 1.62 | 30 | 30 | 40 | 40 | 50 | 50 | 60 | 60 |" in text
+    assert "| ss_cold | 1.4 | 30 | 30 | 40 | 40 | 50 | 50 | 90 | 90 |" in text
+
+
+def test_record_of_a_garbled_run_fails(tmp_path):
+    write_post(tmp_path, "tt_vdd_1.62", "setup_a_ps = 30\n")
+    with pytest.raises(WaveError):
+        setup_hold.record(tmp_path, tmp_path / "record.md")
