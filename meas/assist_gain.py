@@ -281,7 +281,7 @@ def main(argv=None):
         "given a gate offset on its pass gates and pull-ups (both against the write), low range, made by "
         "`make assist-gain` (signoff output in `assist-gain.log`). Without the assist, each data slice's Nd "
         "is held on and its boost capacitors are tied to VDD in a copy of the extracted core, so the bitline "
-        "is written to ground by the same devices and the wordline pulse is unchanged. A write counts when "
+        "is written to ground by the same devices, with nearly the same wordline pulse. A write counts when "
         "the cell flips before its wordline falls and stays flipped. The grid is "
         f"{1000 * GRID[0]:.0f} to {1000 * GRID[-1]:.0f} mV in {1000 * (GRID[1] - GRID[0]):.0f} mV steps, "
         f"then {args.steps} bisection steps. One sigma is {sigma_mv:.1f} mV, the pass gate's threshold "
