@@ -16,13 +16,104 @@ module sram16x16_rnm (
   // storage, one word per row
   logic [15:0] mem [16];
 
-  // access time, ns (placeholder law until the calibrated equations land)
-  real t_access_ns;
-  always_comb t_access_ns = 1.5 * 1.8 / vdd;
+  // Coefficients, overridden at run time by plusargs of the same name (+c_load_ff=190.0).
+  // The defaults are the tt fit of the model bench on the extracted core (runs/model-fit.md).
 
-  // write success (placeholder until the calibrated equations land)
+  // boost divider: drawn MIM capacitors of one slice and the load they boost
+  real c_plate_ff   = 14.58;   // Cboost on PLATE, fires in both ranges
+  real c_platel_ff  = 18.36;   // Cboost on PLATEL, fires in the low range only
+  real c_load_ff    = 186.0;   // boosted load: half-bitline, T, NBOOST, junctions and wiring
+  real v_pre_low_mv = 25.0;    // boost node below ground when the plate starts to fall, low range
+  real v_pre_nom_mv = 30.0;    // the same in the nominal range, where the plate edge comes later
+  real g_res_mv     = 8.2;     // Nd's residual while it drains the plate's kick, per volt of swing
+
+  // release of Nd against the plate edge
+  real v_knee       = 1.68;    // VDD where the four-NFET stack takes half the Wbias reference
+  real v_slope      = 0.02;    // VDD for an e-fold rise of the stack's current
+  real f_floor      = 0.02;    // floor device's release current, as a share of the full mirror current
+  real t_rel_ns     = 0.30;    // release delay after fire with the full mirror current
+  real t_lead_ns    = 0.68;    // plate edge (half swing) after fire
+  real lag_low_ns   = -0.45;   // release lag in the low range, where the RANGE device releases Nd
+  real t_fall_ns    = 0.21;    // plate fall time, full swing
+  real v_tp         = 0.75;    // threshold of the PMOS diode that sets WBIAS
+  real v_ov         = 0.36;    // that diode's overdrive with the whole reference current
+
+  // write
+  real tau_flip     = 0.19;    // cell flip time constant, ns*V
+  real v_t_flip     = 0.75;    // effective threshold of the flip
+  real tau_pulse    = 1.60;    // wordline pulse constant, ns*V
+  real v_t_pulse    = 0.85;    // effective threshold of the replica-timed pulse
+
+  // read
+  real tau_cell     = 0.36;    // wordline to SAE: bitline discharge by the cell current, ns*V^1.3
+  real v_t_cell     = 0.55;    // cell read path threshold
+  real tau_gate     = 0.030;   // one logic stage, ns*V
+  real v_t_gate     = 0.45;    // logic threshold
+  real sense_stages = 3.0;     // SAE to Q: sense amplifier and output latch
+  real ctrl_stages  = 8.0;     // CLK to wordline: clock pulse, decode and wordline driver
+
+  localparam real ALPHA = 1.3;  // velocity-saturation exponent of the cell current
+
+  initial begin
+    void'($value$plusargs("c_plate_ff=%f", c_plate_ff));
+    void'($value$plusargs("c_platel_ff=%f", c_platel_ff));
+    void'($value$plusargs("c_load_ff=%f", c_load_ff));
+    void'($value$plusargs("v_pre_low_mv=%f", v_pre_low_mv));
+    void'($value$plusargs("v_pre_nom_mv=%f", v_pre_nom_mv));
+    void'($value$plusargs("g_res_mv=%f", g_res_mv));
+    void'($value$plusargs("v_knee=%f", v_knee));
+    void'($value$plusargs("v_slope=%f", v_slope));
+    void'($value$plusargs("f_floor=%f", f_floor));
+    void'($value$plusargs("t_rel_ns=%f", t_rel_ns));
+    void'($value$plusargs("t_lead_ns=%f", t_lead_ns));
+    void'($value$plusargs("lag_low_ns=%f", lag_low_ns));
+    void'($value$plusargs("t_fall_ns=%f", t_fall_ns));
+    void'($value$plusargs("v_tp=%f", v_tp));
+    void'($value$plusargs("v_ov=%f", v_ov));
+    void'($value$plusargs("tau_flip=%f", tau_flip));
+    void'($value$plusargs("v_t_flip=%f", v_t_flip));
+    void'($value$plusargs("tau_pulse=%f", tau_pulse));
+    void'($value$plusargs("v_t_pulse=%f", v_t_pulse));
+    void'($value$plusargs("tau_cell=%f", tau_cell));
+    void'($value$plusargs("v_t_cell=%f", v_t_cell));
+    void'($value$plusargs("tau_gate=%f", tau_gate));
+    void'($value$plusargs("v_t_gate=%f", v_t_gate));
+    void'($value$plusargs("sense_stages=%f", sense_stages));
+    void'($value$plusargs("ctrl_stages=%f", ctrl_stages));
+  end
+
+  // boost: the capacitive divider, less what Nd drains while it still holds the boost node
+  real share, v_wbias, lag_ns, kept, full_mv, residual_mv, boost_mv;
+  always_comb begin
+    share       = 1.0 / (1.0 + $exp((vdd - v_knee) / v_slope));
+    v_wbias     = vdd - (v_tp + v_ov * $sqrt(share));
+    lag_ns      = RANGE ? lag_low_ns
+                        : t_rel_ns * (1.0 + f_floor) / (f_floor + share) - t_lead_ns;
+    kept        = 1.0 / (1.0 + $exp(4.0 * lag_ns / t_fall_ns));
+    full_mv     = RANGE ? -(1000.0 * vdd * (c_plate_ff + c_platel_ff)
+                            / (c_plate_ff + c_platel_ff + c_load_ff) + v_pre_low_mv)
+                        : -(1000.0 * vdd * c_plate_ff
+                            / (c_plate_ff + c_platel_ff + c_load_ff) + v_pre_nom_mv);
+    residual_mv = -g_res_mv * vdd;
+    boost_mv    = residual_mv + (full_mv - residual_mv) * kept;
+  end
+
+  // access time: control, bitline discharge by the cell, sense and output
+  real t_gate_ns, t_cell_ns, t_access_ns;
+  always_comb begin
+    t_gate_ns   = tau_gate / (vdd - v_t_gate);
+    t_cell_ns   = tau_cell / ((vdd - v_t_cell) ** ALPHA);
+    t_access_ns = ctrl_stages * t_gate_ns + t_cell_ns + sense_stages * t_gate_ns;
+  end
+
+  // write success: the cell must flip inside the wordline pulse
+  real t_flip_ns, t_pulse_ns;
   logic write_ok;
-  always_comb write_ok = 1'b1;
+  always_comb begin
+    t_flip_ns  = tau_flip / (vdd - v_t_flip);
+    t_pulse_ns = tau_pulse / (vdd - v_t_pulse);
+    write_ok   = (vdd > v_t_flip) && (t_flip_ns < t_pulse_ns);
+  end
 
   // one cycle per rising CLK; Q moves only in reads, one access time after the edge
   always @(posedge CLK) begin
