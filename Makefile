@@ -20,7 +20,7 @@ test: setup pytest signoff
 pytest:
 	python3 -m pytest -q tests
 
-signoff: decks layout
+signoff: decks layout model
 	@set -e; for config in $(CONFIGS); do signoff run -j $(JOBS) $$config; done
 
 # one bench at one corner, e.g. make sim BENCH=wmargin CORNER=snfp_cold AT=vdd=1.4,lowrange=1
@@ -89,3 +89,14 @@ layout:
 
 layout-png: layout
 	$(PYTHON_EXE) layout/wa_core.py build/gds/wa_core.gds --png doc/wa_core_layout.png
+
+# Real-number model and its sweep bench, built once for the model bench
+MODEL_SOURCES := model/sram16x16_rnm.sv model/rnm_sweep.sv
+
+.PHONY: model
+
+model: build/model/rnm_sweep
+
+build/model/rnm_sweep: $(MODEL_SOURCES)
+	mkdir -p build/model/obj
+	verilator --binary --timing -Wno-ZERODLY --top-module rnm_sweep -Mdir build/model/obj -o ../rnm_sweep $(MODEL_SOURCES)
