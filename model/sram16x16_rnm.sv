@@ -17,38 +17,38 @@ module sram16x16_rnm (
   logic [15:0] mem [16];
 
   // Coefficients, overridden at run time by plusargs of the same name (+c_load_ff=190.0).
-  // The defaults are the tt fit of the model bench on the extracted core (runs/model-fit.md).
+  // The defaults are the model bench's tt fit on the extracted core.
 
   // boost divider: drawn MIM capacitors of one slice and the load they boost
   real c_plate_ff   = 14.58;   // Cboost on PLATE, fires in both ranges
   real c_platel_ff  = 18.36;   // Cboost on PLATEL, fires in the low range only
-  real c_load_ff    = 186.0;   // boosted load: half-bitline, T, NBOOST, junctions and wiring
-  real v_pre_low_mv = 25.0;    // boost node below ground when the plate starts to fall, low range
-  real v_pre_nom_mv = 30.0;    // the same in the nominal range, where the plate edge comes later
-  real g_res_mv     = 8.2;     // Nd's residual while it drains the plate's kick, per volt of swing
+  real c_load_ff    = 185.3;   // boosted load: half-bitline, T, NBOOST, junctions and wiring
+  real v_pre_low_mv = 24.15;    // boost node below ground when the plate starts to fall, low range
+  real v_pre_nom_mv = 33.55;    // the same in the nominal range, where the plate edge comes later
+  real g_res_mv     = 8.21;     // Nd's residual while it drains the plate's kick, per volt of swing
 
   // release of Nd against the plate edge
-  real v_knee       = 1.68;    // VDD where the four-NFET stack takes half the Wbias reference
-  real v_slope      = 0.02;    // VDD for an e-fold rise of the stack's current
-  real f_floor      = 0.02;    // floor device's release current, as a share of the full mirror current
-  real t_rel_ns     = 0.30;    // release delay after fire with the full mirror current
-  real t_lead_ns    = 0.68;    // plate edge (half swing) after fire
-  real lag_low_ns   = -0.45;   // release lag in the low range, where the RANGE device releases Nd
-  real t_fall_ns    = 0.21;    // plate fall time, full swing
-  real v_tp         = 0.75;    // threshold of the PMOS diode that sets WBIAS
-  real v_ov         = 0.36;    // that diode's overdrive with the whole reference current
+  real v_knee       = 1.700;    // VDD where the four-NFET stack's mirror takes the whole Wbias reference
+  real v_slope      = 0.236;    // VDD for an e-fold rise of the stack's mirrored current
+  real f_floor      = 0.0106;    // floor device's release current, as a share of the full mirror current
+  real t_rel_ns     = 0.010;    // release delay after fire with the full mirror current
+  real t_lead_ns    = 0.411;    // plate edge (half swing) after fire
+  real lag_low_ns   = -0.437;   // release lag in the low range, where the RANGE device releases Nd
+  real t_fall_ns    = 0.274;    // plate fall time, full swing
+  real v_tp         = 0.800;    // threshold of the PMOS diode that sets WBIAS
+  real v_ov         = 0.585;    // that diode's overdrive with the whole reference current
 
   // write
-  real tau_flip     = 0.19;    // cell flip time constant, ns*V
-  real v_t_flip     = 0.75;    // effective threshold of the flip
-  real tau_pulse    = 1.60;    // wordline pulse constant, ns*V
-  real v_t_pulse    = 0.85;    // effective threshold of the replica-timed pulse
+  real tau_flip     = 0.131;    // cell flip time constant, ns*V
+  real v_t_flip     = 1.158;    // effective threshold of the flip
+  real tau_pulse    = 3.127;    // wordline pulse constant, ns*V
+  real v_t_pulse    = 0.286;    // effective threshold of the replica-timed pulse
 
   // read
-  real tau_cell     = 0.36;    // wordline to SAE: bitline discharge by the cell current, ns*V^1.3
-  real v_t_cell     = 0.55;    // cell read path threshold
-  real tau_gate     = 0.030;   // one logic stage, ns*V
-  real v_t_gate     = 0.45;    // logic threshold
+  real tau_cell     = 0.269;    // wordline to SAE: bitline discharge by the cell current, ns*V^1.3
+  real v_t_cell     = 0.580;    // cell read path threshold
+  real tau_gate     = 0.0673;   // one logic stage, ns*V
+  real v_t_gate     = 0.916;    // logic threshold
   real sense_stages = 3.0;     // SAE to Q: sense amplifier and output latch
   real ctrl_stages  = 8.0;     // CLK to wordline: clock pulse, decode and wordline driver
 
@@ -85,7 +85,9 @@ module sram16x16_rnm (
   // boost: the capacitive divider, less what Nd drains while it still holds the boost node
   real share, v_wbias, lag_ns, kept, full_mv, residual_mv, boost_mv;
   always_comb begin
-    share       = 1.0 / (1.0 + $exp((vdd - v_knee) / v_slope));
+    // The stack's mirror subtracts its current from the reference, and the WBIAS diode takes the rest.
+    // The long pull-up that holds WBIAS once the diode is starved is left out of v_wbias.
+    share       = (vdd < v_knee) ? 1.0 - $exp((vdd - v_knee) / v_slope) : 0.0;
     v_wbias     = vdd - (v_tp + v_ov * $sqrt(share));
     lag_ns      = RANGE ? lag_low_ns
                         : t_rel_ns * (1.0 + f_floor) / (f_floor + share) - t_lead_ns;
