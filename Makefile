@@ -20,7 +20,7 @@ test: setup pytest signoff
 pytest:
 	python3 -m pytest -q tests
 
-signoff: decks layout
+signoff: decks layout model
 	@set -e; for config in $(CONFIGS); do signoff run -j $(JOBS) $$config; done
 
 # one bench at one corner, e.g. make sim BENCH=wmargin CORNER=snfp_cold AT=vdd=1.4,lowrange=1
@@ -127,3 +127,14 @@ layout-png: layout
 .PHONY: assist-gain
 assist-gain: decks
 	python3 -m meas.assist_gain --jobs $(SWEEP_JOBS) --work $(SWEEP_WORK)/assist-gain --record $(RECORD)
+
+# Real-number model and its sweep bench, built once for the model bench
+MODEL_SOURCES := model/sram16x16_rnm.sv model/rnm_sweep.sv
+
+.PHONY: model
+
+model: build/model/rnm_sweep
+
+build/model/rnm_sweep: $(MODEL_SOURCES)
+	mkdir -p build/model/obj
+	verilator --binary --timing -Wno-ZERODLY --top-module rnm_sweep -Mdir build/model/obj -o ../rnm_sweep $(MODEL_SOURCES)
