@@ -337,3 +337,57 @@ are from the extracted core unless they say otherwise.
      - The pitch is not widened; two tiers of slices or a narrower tile come with the drawn
        array.
      - The slice pitch printed by ``make layout``: 8.10 um.
+
+Review of the model, the self-test and the datasheet
+----------------------------------------------------
+
+The model, the self-test controller with its flow, and the records behind the datasheet were
+worked through once more before they were built, case by case. Figures are from the runs that
+each row names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R5-1
+     - high
+     - The controller compares each read's Q at the next rising edge, so a clock shorter than the
+       access time makes it fail a good memory. With Q given 40 % of the 3.688 ns cycle, the
+       compare into the first-failing-address flops missed setup at the slow library by 0.38 ns.
+     - Q is registered at the edge after the read and compared one cycle later (162 cycles a
+       run). The access time must stay below one period, which the datasheet states.
+     - ``flow_setup_slow`` (+0.151 ns) and the ``bist`` bench; ``doc/notes/bist-slow-setup.md``.
+   * - R5-2
+     - high
+     - The macro-side CEN, WEN, A and D were decoded from the element and step registers without
+       a flop, so they carried the next-address chain into the macro's budget (-0.42 ns at the slow
+       library).
+     - They are driven from flops, with the sequencer one cycle ahead and one up counter whose
+       complement serves the descending elements.
+     - ``flow_setup_slow``; ``doc/notes/bist-slow-setup.md``.
+   * - R5-3
+     - medium
+     - The macro's input flops hold for up to 0.28 ns after CLK (ss_cold, 1.40 V), while the flow
+       gave the controller's outputs a hold of 0.1 ns.
+     - The flow's constraints hold the macro-side outputs for 0.3 ns after the edge.
+     - ``runs/setup-hold.md``; ``flow_hold_fast`` and ``flow_hold_slow``.
+   * - R5-4
+     - medium
+     - Solid words cannot see a coupling inside one word whose aggressor forces the value that
+       every write already gives the victim.
+     - Kept as two listed misses in the ``bist`` bench and named in the datasheet; data
+       backgrounds are a later mode.
+     - ``bist`` bench (listed misses).
+   * - R5-5
+     - medium
+     - Comparing the write with and without the assist in the same copy changes the plate line's
+       load when the data slices' capacitors are cut, so the wordline pulse ends 0.16 ns sooner at
+       1.40 V.
+     - The record gives both pulses and checks that no failing point without the assist flips
+       later in the run, so the shorter pulse decides no failure.
+     - ``runs/assist-gain.md``.
