@@ -71,7 +71,18 @@ are written at 1.80 V, VDD ramps to 1.40 V in idle cycles, RANGE is raised at 1.
 again before VDD returns to 1.80 V, and all 16 words read back with 0 errors.
 
 RANGE = 1 above 1.60 V is outside the datasheet. The assist then runs at full strength at the
-higher supply (`make range-misuse`, `runs/range-misuse.md`, extracted core): FILL_MISUSE
+higher supply (`make range-misuse`, `runs/range-misuse.md`, extracted core, core bench):
+
+| VDD with RANGE = 1 | boost, deepest corner (ss_cold) | gate stress | boost, shallowest corner (ff_hot) |
+|---|---|---|---|
+| 1.62 V | -292 mV | 1.91 V | -247 mV |
+| 1.80 V | -320 mV | 2.12 V | -269 mV |
+| 1.98 V | -346 mV | 2.33 V | -291 mV |
+
+From 1.80 V up at ss_cold the boost reaches the -320 mV that the low range allows at 1.60 V, and
+VDD plus its depth passes the design's 2.1 V limit across the write path's gates. The flipping
+column's cell still flips at every point, so a misuse does not show up as a failed write, only as
+stress on the write path.
 RANGE = 0 below 1.62 V writes with an attenuated boost and is characterised, not guaranteed.
 
 ## Timing
@@ -99,7 +110,20 @@ clock edge in 25 ps steps. Setup holds when every flop takes the new value no mo
 than with early data, hold when every flop keeps the old value within 10 % of VDD. A negative time
 means that the edge may come after the clock (setup) or before it (hold).
 
-FILL_SETUP_HOLD
+| corner | VDD | setup A, D, WEN (ps) | hold A, D, WEN (ps) | setup CEN (ps) | hold CEN (ps) |
+|---|---|---|---|---|---|
+| tt | 1.80 V | 4 | 143 | -21 | 118 |
+| tt | 1.62 V | -3 | 166 | -3 | 141 |
+| tt | 1.40 V | 28 | 237 | 3 | 213 |
+| ss_cold | 1.80 V | 19 | 141 | -6 | 141 |
+| ss_cold | 1.62 V | 32 | 189 | 7 | 164 |
+| ss_cold | 1.40 V | 93 | 282 | 68 | 282 |
+
+A, D and WEN go through the same flop on the same clock line, and their figures agree to the
+bench's 25 ps step. The hold time is longer than the setup time because the clock reaches the flops
+through the controller's two-stage clock buffer and each flop's own inverter, so every master
+closes that much after the edge at the CLK pin. A source that launches on the same clock edge
+must hold its outputs for 0.3 ns, as the self-test controller does.
 
 ## Write assist
 
@@ -130,10 +154,21 @@ is not the graded attenuation that the design aims at, and it stays open in `sig
 accessed cell step by step, with a gate offset against the write on both pass gates and both
 pull-ups, and finds the largest offset at which the write still completes, once with the assist
 and once with it cut (each data slice's Nd held on and its capacitors tied to VDD, in a copy of
-the extracted core). One sigma of the pass gate's threshold mismatch is FILL_SIGMA mV (a 40-sample
+the extracted core). One sigma of the pass gate's threshold mismatch is 25.7 mV (a 40-sample
 fixed-seed run of the `pgvt` bench at snfp_cold).
 
-FILL_GAIN
+| VDD | largest offset that writes, with the assist | without the assist |
+|---|---|---|
+| 1.40 V | 512 mV (20.0 sigma) | 288 mV (11.2 sigma) |
+| 1.30 V | 450 mV (17.5 sigma) | 250 mV (9.7 sigma) |
+
+Up to about 250 mV of offset the cell flips before the plate falls and the assist plays no part, so
+both copies give the same flip time. Beyond that the cell flips only when the boost arrives, about
+1.9 ns after the wordline at 1.40 V and 2.6 ns at 1.30 V. Without the assist it never flips. The
+wordline pulse is 2.90 ns at 1.40 V with the assist and 2.74 ns without it, because the cut
+capacitors unload the plate line, but none of the failing points without the assist flips later in
+the run either. Offsets are on both pass gates and both pull-ups at once, so the sigma figures
+overstate how rare such a cell is.
 
 ![Flip time against the weakening](../runs/assist-gain.png)
 
@@ -155,7 +190,7 @@ adds about 7 pJ to the schematic's figure. The row stays open in `signoff/pendin
 idle it passes the user's CEN, WEN, A and D through. A rising edge on BIST_START makes it take the
 pins and run the six March C- elements over solid words, one operation per clock: up w0, up r0 w1,
 up r1 w0, down r0 w1, down r1 w0, up r0. It compares each read at the next rising edge, so the
-access time must stay below one clock period. BIST_DONE rises FILL_BIST_CYCLES cycles after the edge
+access time must stay below one clock period. BIST_DONE rises 162 cycles after the edge
 that samples BIST_START, together with BIST_PASS or BIST_FAIL, and BIST_FAIL_ADDR holds the first
 failing address. `doc/bist.md` has its ports.
 
