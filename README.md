@@ -153,8 +153,11 @@ The project needs these tools on the machine, as they are installed on the `chip
 | `signoff` | the project's sign-off; only SIGNOFF PASS on its last line is signed off (SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`) |
 | ngspice 45 | every bench |
 | SKY130A under `$PDK_ROOT` | device models and the kit buffer `sky130_fd_sc_hd__buf_2` used by the benches |
-| Python 3 with numpy, matplotlib and pytest | measurements, sweep tables and plots, and their tests (`requirements.txt`, installed by `make setup`) |
+| Python 3 with numpy, scipy, matplotlib and pytest | measurements, the model's fit, sweep tables and plots, and their tests (`requirements.txt`, installed by `make setup`) |
 | KLayout's Python module (`$PYTHON_EXE`) | `layout/wa_core.py`, which draws the write-assist core |
+| Verilator 5 | the real-number model (`make model`) and the self-test testbench |
+| Icarus Verilog | the self-test controller's reset test |
+| OpenROAD-flow-scripts (`$FLOW_HOME`) with Yosys, OpenROAD and KLayout | the self-test controller's flow on sky130hd (`flow/run.sh`) |
 
 ## Commands
 
@@ -176,8 +179,16 @@ Other targets:
 | `make crossings` | each block's shortest bench at the crossings outside the locked corners |
 | `make core-mismatch` | the core bench with 40 mismatch samples at every corner, 1.40 and 1.98 V |
 | `make min-period` | the shortest clock at which `rw` has no error, by a fixed number of bisection steps |
+| `make assist-gain` | the weakest cell written at snfp_cold with the assist and with it cut |
+| `make range-misuse` | the core bench with RANGE high from 1.62 to 1.98 V at every corner |
+| `make sequencing-ramp` | 16 words written, VDD ramped to 1.40 V and back with RANGE toggled, all read back, recorded under `runs/` |
+| `make setup-hold` | setup and hold of the inputs at tt and ss_cold, recorded under `runs/` |
+| `make model` | builds the real-number model's Verilator bench into `build/model/` |
+| `make bist-bench`, `make bist-reset` | the self-test controller's testbench around the model, and its reset test |
+| `make flow` | the self-test controller through the stock OpenROAD flow into `build/flow/` |
 
-The last four write to `build/sweep-work/` unless `RECORD=runs` is given, and record failures too.
+The sweeps from `make boost-sweep` to `make range-misuse` write to `build/sweep-work/` unless
+`RECORD=runs` is given, and record failures too.
 
 ## Repository
 
@@ -189,5 +200,8 @@ The last four write to `build/sweep-work/` unless `RECORD=runs` is given, and re
 | `meas/` | Python measurements run after the benches |
 | `tests/` | pytest tests of the measurements, with their inputs in `tests/cases/`; planted faults in `tests/faults/` |
 | `signoff/` | the two sign-off configurations (`sram16x16.toml` for the macro, `wa_core.toml` for the drawn core), their locked limits and `pending` |
-| `doc/` | `design_review.rst` and the design notes in `notes/` |
+| `model/` | the real-number SystemVerilog model and its sweep bench |
+| `rtl/` | the March C- self-test controller |
+| `flow/` | the controller's OpenROAD flow script, configuration and constraints |
+| `doc/` | the datasheet, `bist.md`, `design_review.rst` and the design notes in `notes/` |
 | `runs/` | results recorded by make targets |
