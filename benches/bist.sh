@@ -16,8 +16,9 @@ case "$bench" in
   bist)
     verilator --lint-only -Wall rtl/bist_marchc.sv >"$work/lint.log" 2>&1 \
       || { cat "$work/lint.log" >&2; fail "the controller is not lint-clean"; }
-    # The model's RANGE pin has no use yet, so unused signals are not errors in this build.
-    verilator --binary --timing -Wall -Wno-UNUSEDSIGNAL -j 2 --timescale 1ns/1ps \
+    # The testbench reads none of the model's analog figures, so unused signals are not errors in
+    # this build. The model's access delay is never zero.
+    verilator --binary --timing --no-sched-zero-delay -Wall -Wno-UNUSEDSIGNAL -j 2 --timescale 1ns/1ps \
       --x-initial unique --x-assign unique -Mdir "$work/obj" --top-module bist_tb \
       rtl/bist_marchc.sv model/sram16x16_rnm.sv benches/bist_tb.sv >"$work/build.log" 2>&1 \
       || { cat "$work/build.log" >&2; fail "the testbench does not build"; }
