@@ -89,7 +89,10 @@ CROSS_BENCHES ?= core rsnm saoffset startup rw
 
 MISUSE_SUPPLIES ?= 1.62 1.70 1.80 1.90 1.98
 
-.PHONY: boost-sweep range-misuse core-mismatch min-period crossings
+MODEL_RUN ?= build/signoff/sram16x16
+MODEL_SOURCE ?= the signoff run in $(MODEL_RUN)
+
+.PHONY: boost-sweep range-misuse core-mismatch min-period crossings model-curves
 
 boost-sweep:
 	python3 -m meas.boost_sweep --corners "$(SWEEP_CORNERS)" --low "$(BOOST_LOW)" --nominal "$(BOOST_NOMINAL)" \
@@ -99,6 +102,10 @@ boost-sweep:
 range-misuse:
 	python3 -m meas.boost_sweep --name range-misuse --corners "$(SWEEP_CORNERS)" --low "$(MISUSE_SUPPLIES)" --nominal "" \
 	  --jobs $(SWEEP_JOBS) --work $(SWEEP_WORK)/range-misuse --record $(RECORD)
+
+# the model's access time and boost against VDD at every corner, from a signoff run's fitted coefficients
+model-curves: model
+	python3 -m meas.model_curves $(MODEL_RUN) --source "$(MODEL_SOURCE)" --work $(SWEEP_WORK)/model-curves --record $(RECORD)
 
 core-mismatch:
 	python3 -m meas.core_mismatch --bench $(MISMATCH_BENCH) --corners "$(SWEEP_CORNERS)" \
