@@ -97,12 +97,19 @@ write-assist core, the rest schematic):
 
 The specification allows 4.0 ns at 1.62 V and 9.0 ns at 1.40 V.
 
-Minimum clock period, from `make min-period` (`runs/min-period.md`, FILL_PERIOD_SOURCE): the `rw` bench
+Minimum clock period, from `make min-period` (`runs/min-period.md`, extracted write-assist core, the rest schematic): the `rw` bench
 with its clock period bisected, a trial passing with 0 errors.
 
 | condition | shortest passing period (ns) | longest failing period (ns) |
 |---|---|---|
-FILL_PERIOD_ROWS
+| tt, 1.80 V, RANGE = 0 | 5.75 | 5.625 |
+| ss_cold, 1.62 V, RANGE = 0 | 7.875 | 7.75 |
+| ss_cold, 1.40 V, RANGE = 1 | 9.375 | 9.188 |
+
+The slowest case sets the rating: an 8 ns clock in the nominal range and a 12 ns clock in the low
+range, which the sign-off benches use. At ss_cold and 1.62 V that leaves only 0.125 ns. On the
+schematic core the same search gave 3.69, 5.56 and 8.75 ns, so the drawn core's wiring lengthens
+the cycle. Which part of the cycle takes the extra time has not been broken down yet.
 
 Setup and hold of the inputs to the CLK rise, from the `setuphold` bench (`runs/setup-hold.md`,
 schematic input flops and controller). One data edge on every input at once is moved across the
