@@ -30,14 +30,23 @@ CORE_END = 7.3e-9
 BOOST_STOP = 5.6e-9
 ALPHA = 1.3
 SENSE_STAGES = 3.0
-CTRL_STAGES = 8.0
 # 90 % to 50 % of a linear plate ramp is 0.4 of its full swing
 EDGE_SHARE = 0.4
 # drawn MIM capacitance per area, fF/um^2
 MIM_DENSITY = 2.0
 
+# Wbias generator (macro/wbias.sp): drawn W/L of the WBIAS diode and of the reference device, each
+# against the long pull-up, and a bulk slope factor for all three PMOS devices
+DIODE_RATIO = (0.42 / 1.6) / (0.42 / 16)
+REFERENCE_RATIO = (0.42 / 3) / (0.42 / 16)
+SLOPE_FACTOR = 1.4
+BOLTZMANN_V = 8.617e-5
+BISECTIONS = 50
+FIT_EVALUATIONS = 20000
+
 CORE_FIGURES = ("plate_fall_ns", "wl_pulse_ns", "t_flip_ns", "wbias_v")
 READ_FIGURES = ("t_wl_sae_ns", "t_sae_q_ns", "errors")
+CTRL_FIGURES = ("t_clk_wl_ns",)
 
 
 class FitError(Exception):
@@ -112,6 +121,61 @@ def read_deck(header, netlist, points):
     return "\n".join(lines + [".endc", ".end"]) + "\n"
 
 
+def ctrl_deck(header, netlist, points):
+    """CLK pin to wordline through the clock buffer, controller, input flops, decoder and driver."""
+    lines = deck_head("control path over supply points", header, netlist)
+    lines += [
+        ".param tck={8n+4n*lowrange}",
+        "Vdd vdd 0 {vdd}",
+        "Vbuf vbuf 0 {vdd}",
+        "* clock and inputs through kit buffers, 100 ps edges",
+        "Vclks clks 0 pulse(0 {vdd} 2n 100p 100p {tck/2-100p} {tck})",
+        "Xbclk clks 0 0 vbuf vbuf clk sky130_fd_sc_hd__buf_2",
+        "Vcens cens 0 0",
+        "Xbcen cens 0 0 vbuf vbuf cen sky130_fd_sc_hd__buf_2",
+        "Vwens wens 0 {vdd}",
+        "Xbwen wens 0 0 vbuf vbuf wen sky130_fd_sc_hd__buf_2",
+        "* address 15 in the first cycle, 0 in the measured second one",
+        "Vas as 0 pwl(0 {vdd} {2n+0.5*tck} {vdd} {2n+0.5*tck+100p} 0)",
+    ]
+    lines += [f"Xba{bit} as 0 0 vbuf vbuf a{bit} sky130_fd_sc_hd__buf_2" for bit in range(4)]
+    lines += [
+        "* a 2 ns SAE pulse from the clock's fall ends each read; the operating",
+        "* point may start inside a cycle, so only the second cycle is measured",
+        "Vsaes saes 0 pulse(0 {vdd} {2n+0.5*tck} 100p 100p 2n {tck})",
+        "Xbsae saes 0 0 vbuf vbuf sae sky130_fd_sc_hd__buf_2",
+        "Csae sae 0 60f",
+        "XCTRL clk cen wenq hsel sae 0 clki pchbu pchbl pchbr wlen we rden isoub isolb vdd 0 ctrl",
+        "XFA0 a0 clki a0q vdd 0 inreg",
+        "XFA1 a1 clki a1q vdd 0 inreg",
+        "XFA2 a2 clki a2q vdd 0 inreg",
+        "XFA3 a3 clki hsel vdd 0 inreg",
+        "XFW wen clki wenq vdd 0 inreg",
+    ]
+    lines += [f"XFD{bit} 0 clki wd{bit} vdd 0 inreg" for bit in range(16)]
+    lines.append("XDEC a0q a1q a2q hsel p0 p1 p2 p3 r0 r1 r2 r3 vdd 0 decoder")
+    for row in range(16):
+        lines.append(f"XWL{row} p{row % 4} r{row // 4} wlen wl{row} vdd 0 wldriver")
+        lines.append(f"CWL{row} wl{row} 0 18f")
+    lines += ["XWLRR rden vdd wlen rwlr vdd 0 wldriver", "XWLRW we vdd wlen rwlw vdd 0 wldriver",
+              "CWLRR rwlr 0 18f", "CWLRW rwlw 0 18f", "* the measured row's 16 cells, bitlines precharged"]
+    lines += [f"Xcell{column} vdd vdd wl0 vdd 0 bitcell" for column in range(16)]
+    lines += [".control"]
+    for index, (vdd, low) in enumerate(points):
+        lines += [
+            f"alterparam vdd={vdd}", f"alterparam lowrange={low}", "reset",
+            f"tran 10p {2 + 2 * (8 + 4 * low)}n",
+            "let half = 0.5 * v(vdd)[0]",
+            "meas tran t_clk when v(clk)=$&half rise=2",
+            f"meas tran t_wl when v(wl0)=$&half rise=1 td={2 + 8 + 4 * low}n",
+            "let t_clk_wl_ns = (t_wl - t_clk) * 1e9",
+            f"echo \"point = {index}\"",
+            "echo \"t_clk_wl_ns = $&t_clk_wl_ns\"",
+            "destroy all",
+        ]
+    return "\n".join(lines + [".endc", ".end"]) + "\n"
+
+
 # simulation output
 
 NUMBER = re.compile(r"^(\w+) = (\S+)\s*$")
@@ -151,10 +215,11 @@ def results(work):
     for index, ((vdd, low), point) in enumerate(zip(points, core)):
         point.update(vdd=vdd, low=low, boost_mv=written_boosts(work / f"written_{index}.txt"))
     read = parse_points((work / "readcol.log").read_text(), len(ACCESS_POINTS), READ_FIGURES)
-    for (vdd, low), point in zip(ACCESS_POINTS, read):
+    ctrl = parse_points((work / "ctrl.log").read_text(), len(ACCESS_POINTS), CTRL_FIGURES)
+    for (vdd, low), point, control in zip(ACCESS_POINTS, read, ctrl):
         if point["errors"] != 0:
             raise FitError(f"the read column read wrong data at {vdd} V")
-        point.update(vdd=vdd, low=low)
+        point.update(vdd=vdd, low=low, t_clk_wl_ns=control["t_clk_wl_ns"])
     return core, read
 
 
@@ -177,18 +242,45 @@ def simulate(work, name, deck):
 
 # model equations, as in model/sram16x16_rnm.sv
 
-def share(vdd, knee, slope):
-    """Part of the Wbias reference that the four-NFET stack's mirror leaves to the WBIAS diode."""
-    return np.maximum(1.0 - np.exp(np.minimum((vdd - knee) / slope, 0.0)), 0.0)
+def ekv(v, s):
+    """EKV interpolation of a PMOS's normalised current, overdrive v, slope factor times U_T s."""
+    z = np.minimum(v / (2 * s), 40.0)
+    return np.where(z > 30.0, z * z, np.log1p(np.exp(z)) ** 2)
 
 
-def source_gate(vdd, knee, slope, v_tp, v_ov):
-    """VDD - WBIAS of the diode law."""
-    return v_tp + v_ov * np.sqrt(share(vdd, knee, slope))
+def node_current(x, vdd, v_tp, n_ut):
+    """Current into the WBIAS node at VDD - WBIAS = x: the long pull-up and the diode, in pull-up units."""
+    pull_up = ekv(vdd - v_tp, n_ut) - ekv(vdd - v_tp - SLOPE_FACTOR * x, n_ut)
+    return pull_up + DIODE_RATIO * ekv(x - v_tp, n_ut)
+
+
+def reference_left(vdd, c):
+    """Reference current less the stack's mirror, in pull-up units; never below zero."""
+    stack = c["k_stack"] * np.maximum(vdd - c["v_on"], 0.0) ** 2
+    return np.maximum(REFERENCE_RATIO * ekv(vdd - c["v_tp"], c["n_ut"]) - stack, 0.0)
+
+
+def source_gate(vdd, c):
+    """VDD - WBIAS where the node's current meets what the mirror leaves of the reference."""
+    vdd = np.asarray(vdd, dtype=float)
+    target = reference_left(vdd, c)
+    low, high = np.zeros_like(vdd), vdd.copy()
+    for _ in range(BISECTIONS):
+        middle = 0.5 * (low + high)
+        above = node_current(middle, vdd, c["v_tp"], c["n_ut"]) > target
+        high = np.where(above, middle, high)
+        low = np.where(above, low, middle)
+    return 0.5 * (low + high)
+
+
+def share(vdd, c):
+    """Part of the reference current that flows in the WBIAS diode, which the release device mirrors."""
+    diode = DIODE_RATIO * ekv(source_gate(vdd, c) - c["v_tp"], c["n_ut"])
+    return diode / (REFERENCE_RATIO * ekv(vdd - c["v_tp"], c["n_ut"]))
 
 
 def release_lag(vdd, low, c):
-    nominal = c["t_rel_ns"] * (1 + c["f_floor"]) / (c["f_floor"] + share(vdd, c["v_knee"], c["v_slope"])) - c["t_lead_ns"]
+    nominal = c["t_rel_ns"] * (1 + c["f_floor"]) / (c["f_floor"] + share(vdd, c)) - c["t_lead_ns"]
     return np.where(low, c["lag_low_ns"], nominal)
 
 
@@ -211,32 +303,33 @@ def cell_delay(vdd, tau, v_t):
 
 # fits
 
-def solved(function, start, bounds, what):
+def solved(function, start, bounds, what, diff_step=None):
     names = list(start)
     lower = [bounds[name][0] for name in names]
     upper = [bounds[name][1] for name in names]
     result = least_squares(lambda x: function(dict(zip(names, x))), [start[name] for name in names],
-                           bounds=(lower, upper), max_nfev=20000)
+                           bounds=(lower, upper), max_nfev=FIT_EVALUATIONS, diff_step=diff_step)
     if not result.success or not np.all(np.isfinite(result.fun)):
         raise FitError(f"{what}: the fit did not converge ({result.message})")
     return dict(zip(names, result.x)), float(np.sum(result.fun ** 2))
 
 
-def fit_release_bias(vdd, v_sg):
-    """Wbias law from VDD - WBIAS at the nominal points; below the diode's threshold the pull-up holds WBIAS."""
-    bounds = {"v_knee": (1.2, 2.6), "v_slope": (0.01, 0.3), "v_tp": (0.3, 0.8), "v_ov": (0.02, 1.5)}
+def fit_release_bias(vdd, v_sg, n_ut):
+    """Threshold and stack law of the Wbias generator from VDD - WBIAS at the nominal points."""
+    bounds = {"v_tp": (0.2, 1.3), "k_stack": (1e-3, 1e5), "v_on": (0.3, 1.9)}
 
     def residuals(c):
-        target = np.maximum(v_sg, c["v_tp"])
-        return (source_gate(vdd, c["v_knee"], c["v_slope"], c["v_tp"], c["v_ov"]) - target) / 0.01
+        return (source_gate(vdd, {**c, "n_ut": n_ut}) - v_sg) / 0.01
 
     best = None
-    for knee in (1.5, 1.6, 1.7, 1.8, 1.9, 2.0):
-        start = {"v_knee": knee, "v_slope": 0.03, "v_tp": 0.6, "v_ov": 0.6}
-        fit = solved(residuals, start, bounds, "Wbias law")
-        if best is None or fit[1] < best[1]:
-            best = fit
-    return best[0]
+    for v_tp in (0.5, 0.7, 0.9):
+        for v_on in (0.8, 1.2, 1.5):
+            for k_stack in (1.0, 10.0, 100.0):
+                start = {"v_tp": v_tp, "k_stack": k_stack, "v_on": v_on}
+                fit = solved(residuals, start, bounds, "Wbias law", diff_step=1e-4)
+                if best is None or fit[1] < best[1]:
+                    best = fit
+    return {**best[0], "n_ut": n_ut}
 
 
 def fit_boost(vdd, low, boost_mv, lag_ns, fixed):
@@ -306,7 +399,7 @@ def fit_part(points):
     return [point for point in points if (point["vdd"], point["low"]) in FIT_POINTS]
 
 
-def calibrate(core, read, cboost):
+def calibrate(core, read, cboost, temp):
     """All coefficients from the fit points of the core and the access points of the read column."""
     vdd = np.array([point["vdd"] for point in core])
     low = np.array([point["low"] for point in core], dtype=bool)
@@ -317,7 +410,7 @@ def calibrate(core, read, cboost):
     coefficients = dict(cboost)
     coefficients["t_fall_ns"] = float(np.mean([point["plate_fall_ns"] for point in core])) / EDGE_SHARE
     v_sg = vdd[nominal] - np.array([point["wbias_v"] for point in core])[nominal]
-    coefficients.update(fit_release_bias(vdd[nominal], v_sg))
+    coefficients.update(fit_release_bias(vdd[nominal], v_sg, SLOPE_FACTOR * BOLTZMANN_V * (temp + 273.15)))
     coefficients.update(fit_boost(vdd, low, mean_boost, lag, coefficients))
 
     flip = fit_delay(vdd, np.array([point["t_flip_ns"] for point in core]), gate_delay, "flip time", 1.3)
@@ -328,8 +421,10 @@ def calibrate(core, read, cboost):
     cell = fit_delay(read_vdd, np.array([point["t_wl_sae_ns"] for point in read]), cell_delay, "cell delay", 1.3)
     gate = fit_delay(read_vdd, np.array([point["t_sae_q_ns"] for point in read]) / SENSE_STAGES, gate_delay,
                      "gate delay", 1.3)
+    control = fit_delay(read_vdd, np.array([point["t_clk_wl_ns"] for point in read]), gate_delay,
+                        "control delay", 1.3)
     coefficients.update(tau_cell=cell["tau"], v_t_cell=cell["v_t"], tau_gate=gate["tau"], v_t_gate=gate["v_t"],
-                        sense_stages=SENSE_STAGES, ctrl_stages=CTRL_STAGES)
+                        sense_stages=SENSE_STAGES, tau_ctrl=control["tau"], v_t_ctrl=control["v_t"])
     return coefficients
 
 
@@ -369,6 +464,11 @@ def main():
         print(f"model_fit.py: {missing} is not set", file=sys.stderr)
         return 1
     work = Path(work)
+    try:
+        temp = float(os.environ["SIGNOFF_TEMP"])
+    except (KeyError, ValueError):
+        print("model_fit.py: SIGNOFF_TEMP is not set to a temperature", file=sys.stderr)
+        return 1
     (work / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
     points = FIT_POINTS + JUDGED_POINTS
 
@@ -378,9 +478,10 @@ def main():
         cboost = drawn_cboost(netlist)
         simulate(work, "core", core_deck(header, netlist, points))
         simulate(work, "readcol", read_deck(header, netlist, ACCESS_POINTS))
+        simulate(work, "ctrl", ctrl_deck(header, netlist, ACCESS_POINTS))
         core, read = results(work)
 
-        coefficients = calibrate(fit_part(core), read, cboost)
+        coefficients = calibrate(fit_part(core), read, cboost, temp)
         model = run_model(work, coefficients, points + ((1.40, 1), (1.62, 0)))
     except (FitError, WaveError, OSError) as error:
         print(f"model_fit.py: {error}", file=sys.stderr)
@@ -399,15 +500,19 @@ def main():
     at_140, at_162 = model[len(points)], model[len(points) + 1]
     print(f"boost_140_model_mv = {at_140['boost_mv']:.2f}")
     print(f"write_ok_140_model = {at_140['write_ok']}")
-    print(f"t_access_140_model_ns = {at_140['t_access_ns']:.4f}")
-    print(f"t_access_162_model_ns = {at_162['t_access_ns']:.4f}")
     for (vdd, low), point in zip(ACCESS_POINTS, read):
-        if (vdd, low) in ((1.40, 1), (1.62, 0)):
-            tag = round(vdd * 100)
-            model_path = (cell_delay(vdd, coefficients["tau_cell"], coefficients["v_t_cell"])
-                          + SENSE_STAGES * gate_delay(vdd, coefficients["tau_gate"], coefficients["v_t_gate"]))
-            print(f"t_wl_q_{tag}_model_ns = {model_path:.4f}")
-            print(f"t_wl_q_{tag}_sim_ns = {point['t_wl_sae_ns'] + point['t_sae_q_ns']:.4f}")
+        if (vdd, low) not in ((1.40, 1), (1.62, 0)):
+            continue
+        tag = round(vdd * 100)
+        model_path = (cell_delay(vdd, coefficients["tau_cell"], coefficients["v_t_cell"])
+                      + SENSE_STAGES * gate_delay(vdd, coefficients["tau_gate"], coefficients["v_t_gate"]))
+        at = at_140 if tag == 140 else at_162
+        print(f"t_wl_q_{tag}_model_ns = {model_path:.4f}")
+        print(f"t_wl_q_{tag}_sim_ns = {point['t_wl_sae_ns'] + point['t_sae_q_ns']:.4f}")
+        print(f"t_clk_wl_{tag}_sim_ns = {point['t_clk_wl_ns']:.4f}")
+        print(f"t_access_{tag}_model_ns = {at['t_access_ns']:.4f}")
+        # control deck's CLK to WL plus the read column's WL to Q
+        print(f"t_access_{tag}_sim_ns = {point['t_clk_wl_ns'] + point['t_wl_sae_ns'] + point['t_sae_q_ns']:.4f}")
     return 0
 
 
