@@ -44,6 +44,11 @@ BOLTZMANN_V = 8.617e-5
 BISECTIONS = 50
 FIT_EVALUATIONS = 20000
 
+# starting points of the multi-start fits
+BIAS_STARTS = tuple({"v_tp": v_tp, "k_stack": k_stack, "v_on": v_on}
+                    for v_tp in (0.5, 0.7, 0.9) for v_on in (0.8, 1.2, 1.5) for k_stack in (1.0, 10.0, 100.0))
+BOOST_STARTS = ((0.2, 0.6, 0.05), (0.3, 0.7, 0.15), (0.5, 0.9, 0.3), (1.0, 1.4, 0.5))
+
 CORE_FIGURES = ("plate_fall_ns", "wl_pulse_ns", "t_flip_ns", "wbias_v")
 READ_FIGURES = ("t_wl_sae_ns", "t_sae_q_ns", "errors")
 CTRL_FIGURES = ("t_clk_wl_ns",)
@@ -279,17 +284,19 @@ def share(vdd, c):
     return diode / (REFERENCE_RATIO * ekv(vdd - c["v_tp"], c["n_ut"]))
 
 
-def release_lag(vdd, low, c):
-    nominal = c["t_rel_ns"] * (1 + c["f_floor"]) / (c["f_floor"] + share(vdd, c)) - c["t_lead_ns"]
+def release_lag(vdd, low, c, diode_share=None):
+    if diode_share is None:
+        diode_share = share(vdd, c)
+    nominal = c["t_rel_ns"] * (1 + c["f_floor"]) / (c["f_floor"] + diode_share) - c["t_lead_ns"]
     return np.where(low, c["lag_low_ns"], nominal)
 
 
-def boost(vdd, low, c):
+def boost(vdd, low, c, diode_share=None):
     total = c["c_plate_ff"] + c["c_platel_ff"] + c["c_load_ff"]
     full = np.where(low, -(1000 * vdd * (c["c_plate_ff"] + c["c_platel_ff"]) / total + c["v_pre_low_mv"]),
                     -(1000 * vdd * c["c_plate_ff"] / total + c["v_pre_nom_mv"]))
     residual = -c["g_res_mv"] * vdd
-    kept = 1.0 / (1.0 + np.exp(np.clip(4 * release_lag(vdd, low, c) / c["t_fall_ns"], -60, 60)))
+    kept = 1.0 / (1.0 + np.exp(np.clip(4 * release_lag(vdd, low, c, diode_share) / c["t_fall_ns"], -60, 60)))
     return residual + (full - residual) * kept
 
 
@@ -322,13 +329,10 @@ def fit_release_bias(vdd, v_sg, n_ut):
         return (source_gate(vdd, {**c, "n_ut": n_ut}) - v_sg) / 0.01
 
     best = None
-    for v_tp in (0.5, 0.7, 0.9):
-        for v_on in (0.8, 1.2, 1.5):
-            for k_stack in (1.0, 10.0, 100.0):
-                start = {"v_tp": v_tp, "k_stack": k_stack, "v_on": v_on}
-                fit = solved(residuals, start, bounds, "Wbias law", diff_step=1e-4)
-                if best is None or fit[1] < best[1]:
-                    best = fit
+    for start in BIAS_STARTS:
+        fit = solved(residuals, start, bounds, "Wbias law", diff_step=1e-4)
+        if best is None or fit[1] < best[1]:
+            best = fit
     return {**best[0], "n_ut": n_ut}
 
 
@@ -338,13 +342,15 @@ def fit_boost(vdd, low, boost_mv, lag_ns, fixed):
               "g_res_mv": (0, 60), "t_rel_ns": (0.01, 3), "t_lead_ns": (0.02, 5), "f_floor": (1e-4, 2),
               "lag_low_ns": (-3, 3)}
     has_lag = np.isfinite(lag_ns)
+    # the Wbias law is already fitted, so the diode's share is fixed here
+    diode_share = share(vdd, fixed)
 
     def residuals(c):
         coefficients = {**fixed, **c}
-        errors = [boost(vdd, low, coefficients) - boost_mv]
+        errors = [boost(vdd, low, coefficients, diode_share) - boost_mv]
         if np.any(has_lag):
             # 10 ps of lag weighs as 1 mV of boost
-            errors.append((release_lag(vdd, low, coefficients)[has_lag] - lag_ns[has_lag]) / 0.01)
+            errors.append((release_lag(vdd, low, coefficients, diode_share)[has_lag] - lag_ns[has_lag]) / 0.01)
         return np.concatenate(errors)
 
     # The divider starts from a line through the low range, where the boost is always full, and Nd's
@@ -357,7 +363,7 @@ def fit_boost(vdd, low, boost_mv, lag_ns, fixed):
             "g_res_mv": float(np.clip(-boost_mv[lowest] / vdd[lowest], 0, 59))}
     base["v_pre_nom_mv"] = base["v_pre_low_mv"]
     best = None
-    for rel, lead, floor in ((0.2, 0.6, 0.05), (0.3, 0.7, 0.15), (0.5, 0.9, 0.3), (1.0, 1.4, 0.5)):
+    for rel, lead, floor in BOOST_STARTS:
         start = {**base, "t_rel_ns": rel, "t_lead_ns": lead, "f_floor": floor, "lag_low_ns": -0.4}
         fit = solved(residuals, start, bounds, "boost")
         if best is None or fit[1] < best[1]:
