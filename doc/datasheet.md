@@ -218,11 +218,30 @@ intra-word coupling are a later mode. After reset, every output is known in ever
 `bist_reset` bench in Icarus: 0 unknown outputs).
 
 The controller goes through the stock OpenROAD flow on sky130hd at the macro's shortest cycle
-(FILL_FLOW_PERIOD ns), with a 5 % derate early and late, at the slow (ss, 100 C, 1.60 V) and fast
-(ff, -40 C, 1.95 V) libraries: FILL_FLOW.
+(5.75 ns, from `runs/min-period.md`), with a 5 % derate early and late, at the slow (ss, 100 C, 1.60 V) and fast
+(ff, -40 C, 1.95 V) libraries. In the CI run's `flow` bench:
+
+FILL_FLOW_TABLE
 
 ## Real-number model
 
 `model/sram16x16_rnm.sv` behaves as the macro at its pins and gives the access time, the boost and
 write success from VDD, RANGE and the corner's coefficients, which the `model` bench fits at each
-corner from block simulations of the extracted core. FILL_MODEL
+corner from block simulations of the extracted core. The boost follows from the divider of the
+drawn Cboost against the boosted load, less what Nd drains while its release lags the plate edge.
+The lag follows the release current, which the model solves from the Wbias generator's reference,
+stack, pull-up and diode currents, so the nominal-range step comes out where the stack takes the
+reference. The access time is the control path, the cell's read current and the sense and output
+stages, and a write succeeds when the flip time is shorter than the wordline pulse. The equations
+and the fit are in `doc/notes/model-boost-step.md`.
+
+The `model` bench fits at 1.40 and 1.60 V in the low range and at 1.62, 1.68, 1.74, 1.80, 1.86 and
+1.98 V in the nominal range, and judges the model at 1.46, 1.54, 1.65, 1.71, 1.77 and 1.92 V, which
+the fit never sees. In the CI run:
+
+FILL_MODEL_TABLE
+
+`make model-curves` (`runs/model-curves.md`) draws the model's access time against VDD with each
+corner's coefficients from the CI run, beside the run's transistor figures:
+
+![Access time against VDD](../runs/access-vdd.png)
