@@ -391,3 +391,20 @@ each row names.
      - The record gives both pulses and checks that no failing point without the assist flips
        later in the run, so the shorter pulse decides no failure.
      - ``runs/assist-gain.md``.
+   * - R5-6
+     - medium
+     - A model fitted to the boost alone cannot place a step narrower than its fit points: at
+       snfp_cold the step lies between 1.71 and 1.74 V, the fit points are at 1.68 and 1.74 V, and
+       an exponential share law put the knee at 1.712 V (83 mV off at the judged 1.71 V).
+     - The model solves the Wbias node from its reference, stack, pull-up and diode currents,
+       fitted to VDD - WBIAS at the fit points, and takes the release lag from that current.
+     - ``model_boost`` (23.7 mV at snfp_cold in the model bench's own run);
+       ``doc/notes/model-boost-step.md``.
+   * - R5-7
+     - medium
+     - The drawn core lengthens the shortest clock: 5.75 ns at tt and 1.80 V (3.69 ns on the
+       schematic), 7.875 ns at ss_cold and 1.62 V, 9.375 ns at ss_cold and 1.40 V. The 8 ns
+       nominal-range clock leaves 0.125 ns at ss_cold.
+     - None yet. The datasheet rates 8 ns and 12 ns, and the controller's flow runs at the
+       shortest recorded cycle, 5.75 ns.
+     - ``runs/min-period.md``; the ``rw`` rows at 8 ns.

@@ -59,7 +59,37 @@ def power_table(values):
     return sweep.table(["figure", "condition", "value", "unit"], rows)
 
 
-TABLES = {"access": access_table, "boost": boost_table, "power": power_table}
+def flow_table(values):
+    entries = [
+        ("DRC and routing violations", "flow_violations", "", "{:.0f}"),
+        ("derate, early and late", "flow_derate", "%", "{:.0f}"),
+        ("worst setup slack, slow", "flow_setup_slow", "ns", "{:.3f}"),
+        ("worst hold slack, slow", "flow_hold_slow", "ns", "{:.3f}"),
+        ("worst setup slack, fast", "flow_setup_fast", "ns", "{:.3f}"),
+        ("worst hold slack, fast", "flow_hold_fast", "ns", "{:.3f}"),
+    ]
+    rows = []
+    for label, row, unit, form in entries:
+        found = [entry["value"] for entry in values if entry["row"] == row]
+        if len(found) != 1:
+            raise DatasheetError(f"{len(found)} {row} figures, not 1")
+        rows.append([label, form.format(found[0]), unit])
+    return sweep.table(["figure", "value", "unit"], rows)
+
+
+def model_table(values):
+    rows = []
+    for corner in CORNERS:
+        found = [entry["value"] for entry in values
+                 if entry["row"] == "model_boost" and entry["where"].split()[0] == corner]
+        if len(found) != 1:
+            raise DatasheetError(f"{len(found)} model_boost figures at {corner}, not 1")
+        rows.append([corner, f"{found[0]:.1f}"])
+    return sweep.table(["corner", "largest boost error at the judged points (mV)"], rows)
+
+
+TABLES = {"access": access_table, "boost": boost_table, "power": power_table, "flow": flow_table,
+          "model": model_table}
 
 
 def fill(text, values):

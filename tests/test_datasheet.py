@@ -18,6 +18,12 @@ Some text.
 
 <!-- generated: power -->
 <!-- end generated: power -->
+
+<!-- generated: flow -->
+<!-- end generated: flow -->
+
+<!-- generated: model -->
+<!-- end generated: model -->
 """
 
 
@@ -34,6 +40,8 @@ def test_tables_take_the_worst_figure_in_both_orders():
     assert "| ss_cold | -220 to -260 | -16 to -18 | 2.00 |" in text
     assert "| write, 16 bits flipped | tt, 1.80 V | 17.0 | pJ |" in text
     assert "| cell leakage, per bit | ff_hot, 1.62 V | 0.25 | nA |" in text
+    assert "| worst setup slack, slow | 0.766 | ns |" in text
+    assert "| snfp_cold | 23.7 |" in text
 
 
 def test_filling_twice_gives_the_same_sheet():

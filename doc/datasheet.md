@@ -221,7 +221,8 @@ The controller goes through the stock OpenROAD flow on sky130hd at the macro's s
 (5.75 ns, from `runs/min-period.md`), with a 5 % derate early and late, at the slow (ss, 100 C, 1.60 V) and fast
 (ff, -40 C, 1.95 V) libraries. In the CI run's `flow` bench:
 
-FILL_FLOW_TABLE
+<!-- generated: flow -->
+<!-- end generated: flow -->
 
 ## Real-number model
 
@@ -239,7 +240,10 @@ The `model` bench fits at 1.40 and 1.60 V in the low range and at 1.62, 1.68, 1.
 1.98 V in the nominal range, and judges the model at 1.46, 1.54, 1.65, 1.71, 1.77 and 1.92 V, which
 the fit never sees. In the CI run:
 
-FILL_MODEL_TABLE
+<!-- generated: model -->
+<!-- end generated: model -->
+
+The locked row allows 25 mV at every corner.
 
 `make model-curves` (`runs/model-curves.md`) draws the model's access time against VDD with each
 corner's coefficients from the CI run, beside the run's transistor figures:
