@@ -29,8 +29,9 @@ core sit between the halves, so every bitline carries eight cells.
 
 ## Results
 
-The figures below come from the clean-clone run of `.ci/run` on revision 21db186, whose table is
-`runs/signoff-table.md`. The write-assist core is drawn (`layout/wa_core.py`) and every macro
+The figures below come from the clean-clone run of `.ci/run` on revision 37f0c43, whose table is
+`runs/signoff-table.md`. The datasheet (`doc/datasheet.md`) gives the macro as a user sees it, with
+the figures of the same run and of the recorded make targets. The write-assist core is drawn (`layout/wa_core.py`) and every macro
 bench simulates its extraction (Magic, capacitance only); the other blocks are schematics, which is
 why signoff's table says "on the schematic" for every row. `signoff/wa_core.toml` signs off the
 drawn core alone: DRC (KLayout and Magic), LVS, its planted layout fault and its locked row all
@@ -49,7 +50,11 @@ pass there (SIGNOFF PASS). Rows marked unmet stand in `signoff/pending`.
 | energy per 16-bit write | at most 7 pJ | 17.0 pJ | tt, 1.8 V | unmet |
 | writes and reads, tt, nominal and low range | 0 errors | 0 | every corner | met |
 | Wbias start-up | at most 100 ns | 42.8 ns | tt | met |
-| model, self-test bench, reset test, flow | | not built | | unmet |
+| model against the extracted core's boost, judged points | at most 25 mV | 23.7 mV | snfp_cold | met |
+| self-test bench around the model | 0 failures | 0 (two listed misses) | | met |
+| self-test reset test | 0 unknown outputs | 0 | | met |
+| self-test flow: violations, derate | 0, at least 5 % | 0, 5 % | | met |
+| self-test flow: setup and hold slack, slow and fast | at least 0 ns | setup 0.766 and 2.216 ns, hold 0.403 and 0.063 ns | | met |
 | stretch: boosted write at 1.30 V | at least 20 % | 79.8 % | ff_hot | met |
 | stretch: cell leakage | at most 1 nA per bit | 0.25 nA | ff_hot, 1.62 V | met |
 
@@ -75,6 +80,9 @@ Rows of the project's own, all on the core bench unless they say otherwise:
 | boost, 40 samples, 1.40 V | -150 to -300 mV | -263.0 mV | ss_cold |
 | weakened cell's boost, 40 samples, 1.40 V | -150 to -300 mV | -86.6 mV | ff_hot (unmet) |
 | boost, 40 samples, 1.98 V | no deeper than -100 mV | -18.1 mV | ss_cold |
+| the model's boost at 1.40 V (`model`) | -270 to -180 mV | -235.0 mV | tt |
+| read energy, 16 bits (measured, no bound) | | 7.36 pJ | tt, 1.8 V |
+| idle current, clock running (measured, no bound) | | 45.8 uA | tt, 1.8 V |
 
 The drawn core is 240.1 by 80.8 um with a slice pitch of 8.10 um and carries 2.61 pF of
 wiring (WEI 73.7 fF, WS0 68.2 fF, PLATE 80.0 fF). The weakened cell of the core bench, which
@@ -86,15 +94,26 @@ The boost sweep (`runs/boost-sweep.md`, extracted core) shows the nominal-range 
 step: at tt the boost is -145.9 mV at 1.66 V and -13.7 mV at 1.70 V. At ss_cold and 1.30 to
 1.34 V in the low range the write does not finish before WE falls in the core bench.
 
-The crossings (`runs/crossings.md`), the shortest clock period (`runs/min-period.md`) and
-`make core-mismatch` (`runs/core-mismatch.md`) were recorded on the schematic core and have not
-been run again on the extracted core. On the schematic, the shortest clock period with no error
-in `rw` was 3.69 ns at tt and 1.80 V, 5.56 ns at ss_cold and 1.62 V, and 8.75 ns at ss_cold and
-1.40 V.
+The shortest clock period with no error in `rw` (`runs/min-period.md`, extracted core) is 5.75 ns
+at tt and 1.80 V, 7.875 ns at ss_cold and 1.62 V, and 9.375 ns at ss_cold and 1.40 V. On the
+schematic core it was 3.69, 5.56 and 8.75 ns, so the 8 ns nominal-range clock of the benches now
+has only 0.125 ns to spare at ss_cold. The crossings (`runs/crossings.md`) and `make core-mismatch`
+(`runs/core-mismatch.md`) were recorded on the schematic core and have not been run again on the
+extracted core.
 
-The clean-clone `.ci/run` of revision 21db186 took 31.1 minutes of wall time on 8 cores
-(143 CPU-minutes). Each whole-macro run holds about 3.5 GB, so `make test` runs at most one
-simulation per 4 GB of memory. On a 2-core machine the run would take about 2.5 times as long.
+The real-number model follows the extracted core's boost within 2.4 mV at tt and 23.7 mV at
+snfp_cold at supplies that its fit did not use. Its access time matches the two blocks it is
+calibrated on within 0.02 ns, but reads 0.09 to 0.18 ns below the whole macro. With the assist, a
+cell whose pass gates and pull-ups are offset by 512 mV against the write still writes at
+snfp_cold and 1.40 V, against 288 mV without it (`runs/assist-gain.md`). The sequencing ramp reads
+back all 16 words (`runs/sequencing-ramp.md`).
+
+The clean-clone `.ci/run` of revision 37f0c43 took 52.4 minutes of wall time on 8 cores
+(229 CPU-minutes), over the 30 minutes that CI aims at. Against the previous run of 31 minutes,
+the macro's rows took 2560 s instead of 1755 s, with the model bench (about 8 CPU-minutes a
+corner), the flow and the self-test benches added, and the planted faults 464 s instead of 36 s,
+because the half-area Cboost fault redraws the core and reruns the model bench. Each whole-macro run holds about 3.5 GB, so `make test` runs at
+most one simulation per 4 GB of memory.
 
 ## Operation
 

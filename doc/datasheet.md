@@ -11,7 +11,7 @@ gates never see more than 2.1 V.
 Every figure below names the run that made it and whether it comes from the schematic, from the
 extracted layout of the write-assist core (the rest of the macro is schematic), or from the
 real-number model. "CI run" means the clean-clone run of `.ci/run` whose table is
-`runs/signoff-table.md` (revision FILL_REVISION). The corners are those of the sign-off:
+`runs/signoff-table.md` (revision 37f0c43). The corners are those of the sign-off:
 
 | corner | process | temperature | role |
 |---|---|---|---|
@@ -93,6 +93,13 @@ Read access time, CLK rise to valid Q into 10 fF, worst read of the CI run's `rw
 write-assist core, the rest schematic):
 
 <!-- generated: access -->
+| corner | 1.62 V, RANGE = 0 (ns) | 1.40 V, RANGE = 1 (ns) |
+|---|---|---|
+| tt | 1.82 | 2.53 |
+| ss_cold | 2.23 | 3.28 |
+| ff_hot | 1.51 | 2.03 |
+| snfp_cold | 1.85 | 2.63 |
+| fnsp_hot | 1.78 | 2.40 |
 <!-- end generated: access -->
 
 The specification allows 4.0 ns at 1.62 V and 9.0 ns at 1.40 V.
@@ -138,6 +145,13 @@ The boost is the lowest voltage that a written bitline reaches below ground. In 
 bench (every written bitline of the macro, extracted core):
 
 <!-- generated: boost -->
+| corner | 1.40 V, RANGE = 1 (mV) | 1.98 V, RANGE = 0 (mV) | gate stress at 1.98 V (V) |
+|---|---|---|---|
+| tt | -222 to -232 | -15 to -16 | 2.00 |
+| ss_cold | -246 to -251 | -15 to -18 | 2.00 |
+| ff_hot | -207 to -222 | -14 to -17 | 2.00 |
+| snfp_cold | -221 to -227 | -16 to -18 | 2.00 |
+| fnsp_hot | -229 to -240 | -16 to -18 | 2.00 |
 <!-- end generated: boost -->
 
 The specification asks for -150 to -300 mV at 1.40 V and for no deeper than -100 mV at 1.98 V.
@@ -186,6 +200,12 @@ flips all 16 bits, the read follows two idle cycles, and the idle current is the
 idle cycle with the clock running at 8 ns.
 
 <!-- generated: power -->
+| figure | condition | value | unit |
+|---|---|---|---|
+| write, 16 bits flipped | tt, 1.80 V | 17.0 | pJ |
+| read, 16 bits | tt, 1.80 V | 7.4 | pJ |
+| idle cycle, clock running | tt, 1.80 V | 45.8 | uA |
+| cell leakage, per bit | ff_hot, 1.62 V | 0.25 | nA |
 <!-- end generated: power -->
 
 The write energy misses the specification's 7 pJ. The drawn write-assist core's 2.6 pF of wiring
@@ -222,6 +242,14 @@ The controller goes through the stock OpenROAD flow on sky130hd at the macro's s
 (ff, -40 C, 1.95 V) libraries. In the CI run's `flow` bench:
 
 <!-- generated: flow -->
+| figure | value | unit |
+|---|---|---|
+| DRC and routing violations | 0 |  |
+| derate, early and late | 5 | % |
+| worst setup slack, slow | 0.766 | ns |
+| worst hold slack, slow | 0.403 | ns |
+| worst setup slack, fast | 2.216 | ns |
+| worst hold slack, fast | 0.063 | ns |
 <!-- end generated: flow -->
 
 ## Real-number model
@@ -241,6 +269,13 @@ The `model` bench fits at 1.40 and 1.60 V in the low range and at 1.62, 1.68, 1.
 the fit never sees. In the CI run:
 
 <!-- generated: model -->
+| corner | largest boost error at the judged points (mV) |
+|---|---|
+| tt | 2.4 |
+| ss_cold | 13.8 |
+| ff_hot | 1.0 |
+| snfp_cold | 23.7 |
+| fnsp_hot | 1.2 |
 <!-- end generated: model -->
 
 The locked row allows 25 mV at every corner.
@@ -249,3 +284,10 @@ The locked row allows 25 mV at every corner.
 corner's coefficients from the CI run, beside the run's transistor figures:
 
 ![Access time against VDD](../runs/access-vdd.png)
+
+The model's access time is calibrated on two blocks, the control path from CLK to the wordline
+and the read column from the wordline to Q, and it matches their sum within 0.02 ns. It reads 0.09
+to 0.18 ns below the whole macro's `rw` figure at every corner (2.07 against 2.23 ns at ss_cold and
+1.62 V, 3.11 against 3.28 ns at 1.40 V), so part of the whole macro's path is not in those two
+blocks. Where that time goes has not been traced yet, so the model's access time is an estimate
+that runs slightly fast.

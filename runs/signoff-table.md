@@ -12,20 +12,22 @@
 | Writes and reads back complementary words at addresses 0 and 15, nominal range at both supply edges: bit errors | at most 0 | 0 |  | tt vdd=1.62 | 0 | 0 | met on the schematic |
 | Writes and reads back complementary words at addresses 0 and 15, low range at 1.40 V: bit errors | at most 0 | 0 |  | tt lowrange=1 vdd=1.4 | 0 | 0 | met on the schematic |
 | Wbias generator start-up in the nominal range: from the supply ramp's end, or from RANGE falling, to Wbias within 2% of its final value | at most 100 | 42.75 | ns | tt | 19.987 | 42.75 | met on the schematic |
-| Real-number model against the extracted write-assist core: largest boost error over the supply points of both ranges | at most 25 |  | mV |  |  |  | not measured |
-| Self-checking bench of the March C- controller around the model (Verilator): failures | at most 0 |  |  |  |  |  | not measured |
-| Reset test of the March C- controller in Icarus: outputs unknown after reset | at most 0 |  |  |  |  |  | not measured |
-| Stock OpenROAD flow on sky130hd: DRC and routing violations of the routed controller | at most 0 |  |  |  |  |  | not measured |
-| On-chip-variation derate that the flow's timing applies, early and late | at least 5 |  | % |  |  |  | not measured |
-| Worst setup slack at the slow corner with the derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack at the slow corner with the derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst setup slack at the fast corner with the derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack at the fast corner with the derate | at least 0 |  | ns |  |  |  | not measured |
+| Real-number model against the extracted write-assist core: largest boost error over the supply points of both ranges | at most 25 | 23.74 | mV | snfp_cold | 1.03 | 23.74 | met on the schematic |
+| Self-checking bench of the March C- controller around the model (Verilator): failures | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Reset test of the March C- controller in Icarus: outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Stock OpenROAD flow on sky130hd: DRC and routing violations of the routed controller | at most 0 | 0 |  | tt | 0 | 0 | met |
+| On-chip-variation derate that the flow's timing applies, early and late | at least 5 | 5 | % | tt | 5 | 5 | met |
+| Worst setup slack at the slow corner with the derate | at least 0 | 0.7659 | ns | tt | 0.7659 | 0.7659 | met |
+| Worst hold slack at the slow corner with the derate | at least 0 | 0.4033 | ns | tt | 0.4033 | 0.4033 | met |
+| Worst setup slack at the fast corner with the derate | at least 0 | 2.216 | ns | tt | 2.216 | 2.216 | met |
+| Worst hold slack at the fast corner with the derate | at least 0 | 0.0628 | ns | tt | 0.0628 | 0.0628 | met |
 | Stretch: boosted write at 1.30 V, low range, every corner: wordline pulse left when the slowest cell flips | at least 20 | 79.82 | % | ff_hot lowrange=1 vdd=1.3 | 79.82 | 82.48 | met on the schematic (stretch) |
 | Stretch: bitcell leakage at 1.62 V, fast corner, 85 C, per bit | at most 1 | 0.25177 | nA | ff_hot vdd=1.62 | 0.25177 | 0.25177 | met on the schematic (stretch) |
 | Smallest split between the sense amplifier's own nodes SA and SAB as SAE rises, signed by the data, over every read and column of rw, nominal range | at least 120 | 253.79 | mV | ff_hot vdd=1.62 | 253.79 | 394.05 | met on the schematic |
 | Smallest split between the sense amplifier's own nodes SA and SAB as SAE rises, signed by the data, over every read and column of rw, low range at 1.40 V | at least 120 | 215.58 | mV | tt lowrange=1 vdd=1.4 | 215.58 | 269.23 | met on the schematic |
 | Sense-amplifier input offset, 40-sample fixed-seed mismatch run, at the corner and supply with the smallest split | at most 10 | 6.0547 | mV | ss_cold lowrange=1 vdd=1.4, sigma of 40 samples | 6.0547 | 6.0547 | met on the schematic |
+| Energy of a 16-bit read cycle at 1.8 V, 27 C, typical corner, transistors with the extracted write-assist core, from the read that follows the energy bench's idle cycles | no limit | 7.3589 | pJ | tt vdd=1.8 | 7.3589 | 7.3589 | measured on the schematic (stretch) |
+| Supply current over an idle cycle with the clock running (CEN high, 8 ns period) at 1.8 V, 27 C, typical corner | no limit | 45.836 | uA | tt vdd=1.8 | 45.836 | 45.836 | measured on the schematic (stretch) |
 | Supply ramp with the cycle latch set and the bitlines low, one idle clock, then writes and reads: bit errors | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Write-assist core alone with real half-bitline loads, flipping and non-flipping columns: boost of each written bitline, low range at 1.40 V | at least -300, at most -150 | -255.39 | mV | ss_cold lowrange=1 vdd=1.4 | -255.39 | -216.14 | met on the schematic |
 | Core bench, column whose accessed cell is weakened (long pass gates, wide pull-ups) so that it writes only with the assist: its boost, low range at 1.40 V | at least -300, at most -150 | -93.3 | mV | ff_hot lowrange=1 vdd=1.4 | -290.13 | -93.3 | missed on the schematic |
@@ -41,3 +43,4 @@
 | Core bench, 40-sample fixed-seed mismatch run: boost of every written bitline, low range at 1.40 V | at least -300, at most -150 | -262.99 | mV | ss_cold lowrange=1 vdd=1.4 sample 37 | -262.99 | -211.53 | met on the schematic |
 | Core bench, 40-sample fixed-seed mismatch run: boost of the weakened cell's column, low range at 1.40 V | at least -300, at most -150 | -86.64 | mV | ff_hot lowrange=1 vdd=1.4 sample 7 | -295 | -86.64 | missed on the schematic |
 | Core bench, 40-sample fixed-seed mismatch run: boost of every written bitline at 1.98 V, nominal range | at least -100 | -18.11 | mV | ss_cold vdd=1.98 sample 21 | -18.11 | -17.05 | met on the schematic |
+| Real-number model calibrated on the extracted core: its boost at 1.40 V, low range, against the design's own target of -180 to -270 mV, which sits inside the specification's -150 to -300 mV | at least -270, at most -180 | -235.04 | mV | tt | -235.04 | -235.04 | met on the schematic |
