@@ -55,7 +55,7 @@ bitline low, one idle clock, then writes and reads with 0 errors at tt).
 | temperature | 0 to 85 C | 0 to 85 C |
 | Q load | 10 fF | 10 fF |
 | input edges | 100 ps, from a sky130_fd_sc_hd buffer | 100 ps |
-| clock period, at least | see the timing table | see the timing table |
+| clock period, at least | 8 ns | 12 ns |
 
 ### Changing the supply range
 
@@ -160,8 +160,9 @@ The specification asks for -150 to -300 mV at 1.40 V and for no deeper than -100
 ![Boost against VDD](../runs/boost-sweep.png)
 
 The boost against VDD at every corner is in `runs/boost-sweep.md` (`make boost-sweep`, extracted
-core, core bench). In the low range it deepens steadily with VDD, from about -200 mV at 1.30 V to
-about -290 mV at 1.58 V (ss_cold). In the nominal range it is a step. Below the step it is -137 to
+core, core bench). In the low range it deepens steadily with VDD, from -202 mV at 1.30 V (ff_hot) to
+-286 mV at 1.58 V (ss_cold). At ss_cold and 1.30 to 1.34 V, below the low range, WDONE does not
+rise before WE falls in the core bench, so those points have no figure. In the nominal range it is a step. Below the step it is -137 to
 -166 mV at the cold corners and tt, and above it -13 to -18 mV. The step lies between 1.66 and
 1.70 V at tt, between 1.70 and 1.74 V at snfp_cold and between 1.74 and 1.78 V at ss_cold. At the
 hot corners the boost is already attenuated at 1.62 V. In the nominal range the slowest cell of a
@@ -216,8 +217,8 @@ adds about 7 pJ to the schematic's figure. The row stays open in `signoff/pendin
 `rtl/bist_marchc.sv` is a March C- controller that sits between the user's logic and the macro. While
 idle it passes the user's CEN, WEN, A and D through. A rising edge on BIST_START makes it take the
 pins and run the six March C- elements over solid words, one operation per clock: up w0, up r0 w1,
-up r1 w0, down r0 w1, down r1 w0, up r0. It compares each read at the next rising edge, so the
-access time must stay below one clock period. BIST_DONE rises 162 cycles after the edge
+up r1 w0, down r0 w1, down r1 w0, up r0. It samples each read's Q at the next rising edge and
+compares it one cycle later, so the access time must stay below one clock period. BIST_DONE rises 162 cycles after the edge
 that samples BIST_START, together with BIST_PASS or BIST_FAIL, and BIST_FAIL_ADDR holds the first
 failing address. `doc/bist.md` has its ports.
 
