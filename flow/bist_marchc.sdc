@@ -24,8 +24,8 @@ set status      [get_ports {BIST_DONE BIST_PASS BIST_FAIL BIST_FAIL_ADDR[*]}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 [all_inputs]
 set_load 0.01 [all_outputs]
 
-# The macro's Q settles 1.48 ns after CLK at tt (runs/min-period.md), 40 % of the cycle, and
-# holds until the next read resolves, so its early budget is generous.
+# The macro's Q settles about 1.5 ns after CLK at tt (runs/min-period.md), and 40 % of the cycle
+# is left for it. It holds until the next read resolves, so its early budget is generous.
 set outside [at_mean_arrival clk]
 set_input_delay {*}$outside -max [expr {0.4 * $period}] $macro_q
 set_input_delay {*}$outside -min 0.5 $macro_q

@@ -23,3 +23,7 @@ counter runs 0 to 15 in every element, with a registered flag for its last word,
 descending elements put its complement on A. Q is sampled into a register at the edge after the
 read and compared one cycle later, which makes a run 162 cycles instead of 161. The flow then gives
 +0.151 ns of setup slack at the slow corner, and every other flow row still passes.
+
+The shortest cycle recorded since then, on the extracted core, is 5.75 ns. At that period the
+clean-clone CI run of 37f0c43 gives +0.766 ns of setup slack at the slow corner and +0.063 ns of
+hold slack at the fast corner, where the macro-side outputs now hold for 0.3 ns.
