@@ -15,6 +15,7 @@ from pathlib import Path
 
 import numpy as np
 
+from meas import sweep
 from meas.wavefile import WaveError, crossings, read
 
 GROUPS = {
@@ -130,18 +131,16 @@ def record(out, path):
         log = folder / "post.log"
         if not log.is_file():
             raise WaveError(f"{folder}: no post.log")
-        figures = dict(line.split(" = ") for line in log.read_text().splitlines() if " = " in line)
+        figures = sweep.read_figures(log.read_text())
         corner, _, vdd = folder.name.partition("_vdd_")
         try:
-            cells = [f"{float(figures[f'{kind}_{group}_ps']):.0f}" for group in GROUPS for kind in ("setup", "hold")]
-        except (KeyError, ValueError) as error:
+            cells = [f"{figures[f'{kind}_{group}_ps'][0]:.0f}" for group in GROUPS for kind in ("setup", "hold")]
+        except KeyError as error:
             raise WaveError(f"{log}: figure {error} missing or garbled") from None
         rows.append([corner, vdd] + cells)
     if not rows:
         raise WaveError(f"no run folders under {out}")
     header = ["corner", "VDD (V)"] + [f"{kind} {group.upper()} (ps)" for group in GROUPS for kind in ("setup", "hold")]
-    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
-    lines += ["| " + " | ".join(row) + " |" for row in rows]
     text = ["# Setup and hold of the macro's inputs", "",
             "Schematic input flops (inreg) and controller (ctrl) with their clock buffer, bench `setuphold`, "
             "from `make setup-hold` (signoff output in `setup-hold.log`). One data edge on all 22 inputs at "
@@ -149,7 +148,7 @@ def record(out, path):
             "taken at the pins. Setup holds when every flop of the group takes the new value no more than "
             "10 % later than with the earliest edge, hold when it keeps the old value within 10 % of VDD. "
             "A negative setup time means that the data may come after the clock edge. RANGE plays no part "
-            "in these flops, so each supply is run with RANGE low.", "", "\n".join(lines), ""]
+            "in these flops, so each supply is run with RANGE low.", "", sweep.table(header, rows)]
     Path(path).write_text("\n".join(text))
 
 
