@@ -172,12 +172,14 @@ def rw_sequence(deck):
     deck.read(15)
 
 
-def pattern_sequence(deck):
+def pattern_sequence(deck, idles=0):
     data = [(0x1234 * (k + 1) ^ (0x8421 << (k % 4))) & MASK for k in range(16)]
     deck.memory = {k: ~data[k] & MASK for k in range(16)}
     deck.q_start = 0
     for k in range(16):
         deck.write(k, data[k])
+    for _ in range(idles):
+        deck.idle()
     for k in range(16):
         deck.read(k)
 
@@ -212,18 +214,9 @@ def sequencing_deck():
     deck.buffer_supply = "Vbuf vbuf 0 " + ramp
     deck.range_source = ("Vranges ranges 0 pwl(0 0 {t0+19.5*tck} 0 {t0+19.5*tck+100p} 1.40 "
                          "{t0+22.5*tck} 1.40 {t0+22.5*tck+100p} 0)")
-    pattern_sequence_with(deck, idles=12)
+    pattern_sequence(deck, idles=12)
     vectors = pin_vectors() + [f"q{k}" for k in range(16)] + ["xm.sae"] + sense_vectors() + bitline_vectors()
     return deck.render(vectors, waves_control("rw.txt", vectors))
-
-
-def pattern_sequence_with(deck, idles):
-    pattern_sequence(deck)
-    reads = deck.cycles[16:]
-    deck.cycles = deck.cycles[:16]
-    for _ in range(idles):
-        deck.idle()
-    deck.cycles += reads
 
 
 def wmargin_deck():
