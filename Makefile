@@ -86,13 +86,17 @@ MISMATCH_SAMPLES ?= 40
 PERIOD_STEPS ?= 5
 PERIOD_CONDITIONS ?= tt:1.80:0:4.0:8.0 ss_cold:1.62:0:6.0:10.0 ss_cold:1.40:1:6.0:12.0
 CROSS_BENCHES ?= core rsnm saoffset startup rw
+# CORNER:VDD:LOWRANGE:STEP_PS; the sign-off deck's 100 ps against 20 ps at every corner, and a
+# convergence ladder at tt
+ACCESS_POINTS ?= tt:1.62:0:10 $(foreach c,$(SWEEP_CORNERS),$(c):1.40:1:20 $(c):1.62:0:20) tt:1.62:0:50 \
+  $(foreach c,$(SWEEP_CORNERS),$(c):1.40:1:100 $(c):1.62:0:100)
 
 MISUSE_SUPPLIES ?= 1.62 1.70 1.80 1.90 1.98
 
 MODEL_RUN ?= build/signoff/sram16x16
 MODEL_SOURCE ?= the signoff run in $(MODEL_RUN)
 
-.PHONY: boost-sweep range-misuse core-mismatch min-period crossings model-curves
+.PHONY: boost-sweep range-misuse core-mismatch min-period crossings model-curves access-step write-cycle
 
 boost-sweep:
 	python3 -m meas.boost_sweep --corners "$(SWEEP_CORNERS)" --low "$(BOOST_LOW)" --nominal "$(BOOST_NOMINAL)" \
@@ -114,6 +118,16 @@ core-mismatch:
 min-period: decks
 	python3 -m meas.min_period --conditions "$(PERIOD_CONDITIONS)" --steps $(PERIOD_STEPS) \
 	  --jobs $(SWEEP_JOBS) --work $(SWEEP_WORK)/min-period --record $(RECORD)
+
+# the rw bench's access time against the largest step of its transient, on copies of its deck
+access-step: decks
+	python3 -m meas.access_step --points "$(ACCESS_POINTS)" --jobs $(SWEEP_JOBS) \
+	  --work $(SWEEP_WORK)/access-step --record $(RECORD)
+
+# where the write cycle's time goes, extracted core against schematic, at the slowest nominal corner
+WRITE_CONDITION ?= --corner ss_cold --vdd 1.62 --lowrange 0 --period 10
+write-cycle: decks
+	python3 -m meas.write_cycle $(WRITE_CONDITION) --work $(SWEEP_WORK)/write-cycle --record $(RECORD)
 
 crossings: decks
 	python3 -m meas.crossings --benches "$(CROSS_BENCHES)" --jobs $(SWEEP_JOBS) \

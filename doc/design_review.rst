@@ -342,8 +342,8 @@ Review of the model, the self-test and the datasheet
 ----------------------------------------------------
 
 The model, the self-test controller with its flow, and the records behind the datasheet were
-worked through once more before they were built, case by case. Figures are from the runs that
-each row names.
+worked through once more before they were built, case by case. Rows R5-8 and R5-9 were found
+later, in traces of the ``rw`` bench. Figures are from the runs that each row names.
 
 .. list-table::
    :header-rows: 1
@@ -405,6 +405,24 @@ each row names.
      - The drawn core lengthens the shortest clock: 5.75 ns at tt and 1.80 V (3.69 ns on the
        schematic), 7.875 ns at ss_cold and 1.62 V, 9.375 ns at ss_cold and 1.40 V. The 8 ns
        nominal-range clock leaves 0.125 ns at ss_cold.
-     - None yet. The datasheet rates 8 ns and 12 ns, and the controller's flow runs at the
-       shortest recorded cycle, 5.75 ns.
-     - ``runs/min-period.md``; the ``rw`` rows at 8 ns.
+     - None yet. The write sets the cycle: at ss_cold and 1.62 V WDONE comes 1.74 ns later than on
+       the schematic, 0.59 ns of it in the plate command. The datasheet rates 8 ns and 12 ns, and
+       the controller's flow runs at the shortest recorded cycle, 5.75 ns.
+     - ``runs/min-period.md``, ``runs/write-cycle.md``; the ``rw`` rows at 8 ns.
+   * - R5-8
+     - medium
+     - The model's access time read 0.09 to 0.18 ns below the whole macro at every corner, which
+       looked like a path missing from the model.
+     - None needed in the model. The whole-macro decks run with a 100 ps largest time step, which
+       makes every edge late; with 20 ps the whole macro agrees with the model within 0.03 ns at
+       1.62 V. The sign-off benches keep 100 ps, on the safe side of the access rows.
+     - ``runs/access-step.md``; ``doc/notes/rw-time-step.md``.
+   * - R5-9
+     - high
+     - In the nominal range the drawn core's plate and re-clamp return 10.6 ns after the clock at
+       ss_cold and 1.62 V, so with the 8 ns clock a write right after a write ends at once and gets
+       no boost (+2.9 mV). ``rw`` still passes, because a normal cell writes at 1.62 V without it.
+     - Not built: a plate command that resets one stage after FIRE and a wider cmdb reset device.
+       The datasheet rates 10 ns between writes in the nominal range, where both writes reach
+       about -148 mV.
+     - ``runs/write-cycle.md`` (8 and 10 ns); ``nominal_write_recovery`` in ``signoff/pending``.

@@ -1,6 +1,5 @@
 """Shortest clock period with no rw error, by bisection over tck on copies of the rw deck."""
 import argparse
-import json
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -31,12 +30,7 @@ def trial_config(folder, deck_text, period_ns, post):
     text, count = TCK.subn(f".param tck={period_ns:.4f}n", deck_text)
     if count != 1:
         raise sweep.SweepError(f"the rw deck has {count} '.param tck=' lines, not 1")
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "rw.sp").write_text(text)
-    config = folder / "trial.toml"
-    config.write_text(f"include = {json.dumps(sweep.CONFIG)}\n\n[[bench]]\nname = {json.dumps(TRIAL_BENCH)}\n"
-                      f"deck = {json.dumps(str(folder / 'rw.sp'))}\npost = {json.dumps(post)}\n")
-    return config
+    return sweep.deck_copy(folder, text, TRIAL_BENCH, post, "trial.toml")
 
 
 class Condition:
@@ -88,9 +82,7 @@ def main(argv=None):
     parser.add_argument("--record", required=True)
     args = parser.parse_args(argv)
 
-    config = sweep.load_config()
-    bench = sweep.bench_entry(config, "rw")
-    deck_text = Path(bench["deck"]).read_text()
+    config, bench, deck_text = sweep.rw_bench()
     conditions = [Condition(text) for text in args.conditions.split()]
     work, record = Path(args.work), Path(args.record)
     record.mkdir(parents=True, exist_ok=True)

@@ -1,5 +1,6 @@
 """Shared steps of the recorded sweeps: signoff sim calls, run folders, figures and rows."""
 import csv
+import json
 import math
 import re
 import subprocess
@@ -144,10 +145,12 @@ def find_run(runs, corner, vdd, lowrange=None, sample=None):
 
 # signoff sim
 
-def simulate(config, benches, corners, out, at=(), samples=None, jobs=2, log=None):
+def simulate(config, benches, corners, out, at=(), samples=None, jobs=2, log=None, schematic=False):
     """One signoff sim call; returns its output. Exit 1 (a missed row) is a result, not an error."""
     command = ["signoff", "sim", "-j", str(jobs), str(config), *benches,
                "--corner", ",".join(corners), "--out", str(out)]
+    if schematic:
+        command.append("--schematic")
     for name, values in at:
         command += ["--at", f"{name}=" + ",".join(f"{value:g}" for value in values)]
     if samples is not None:
@@ -162,6 +165,16 @@ def simulate(config, benches, corners, out, at=(), samples=None, jobs=2, log=Non
     if done.returncode not in (0, 1):
         raise SweepError(f"signoff sim exited with {done.returncode}")
     return text
+
+
+def deck_copy(folder, text, bench, post, config_name):
+    """A deck written into folder, and a configuration that adds it to the macro's as a bench."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "rw.sp").write_text(text)
+    config = folder / config_name
+    config.write_text(f"include = {json.dumps(CONFIG)}\n\n[[bench]]\nname = {json.dumps(bench)}\n"
+                      f"deck = {json.dumps(str(folder / 'rw.sp'))}\npost = {json.dumps(post)}\n")
+    return config
 
 
 # configuration
@@ -201,6 +214,13 @@ def source(config):
     if not cells:
         raise SweepError("no wa_core cell in the configuration")
     return "Extracted write-assist core (the rest schematic)" if cells[0].get("layout") else "Schematic"
+
+
+def rw_bench():
+    """The macro's configuration, its rw bench entry and the rw deck's text."""
+    config = load_config()
+    bench = bench_entry(config, "rw")
+    return config, bench, Path(bench["deck"]).read_text()
 
 
 def bench_entry(config, name):

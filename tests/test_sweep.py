@@ -3,6 +3,7 @@ from pathlib import Path
 import pytest
 
 from meas import sweep
+from meas.access_step import step_copy
 from meas.min_period import bisect, trial_config
 
 CASES = Path(__file__).parent / "cases"
@@ -76,6 +77,15 @@ def test_trial_deck_gets_its_own_period(tmp_path):
     assert 'post = "python3 -m meas.rw"' in config.read_text()
     with pytest.raises(sweep.SweepError):
         trial_config(tmp_path, "* rw\n.param t0=2n\n", 3.25, "python3 -m meas.rw")
+
+
+def test_step_copy_changes_only_the_largest_step(tmp_path):
+    deck = "* rw\n.param t0=2n\n.tran 10p {tstop} 0 100p uic\n.save v(clk)\n"
+    config = step_copy(tmp_path, deck, 20, "python3 -m meas.rw")
+    assert (tmp_path / "rw.sp").read_text() == deck.replace("0 100p uic", "0 20p uic")
+    assert 'name = "rw_step"' in config.read_text()
+    with pytest.raises(sweep.SweepError):
+        step_copy(tmp_path, "* rw\n.tran 10p {tstop}\n", 20, "python3 -m meas.rw")
 
 
 def test_source_follows_the_core_layout():

@@ -84,8 +84,10 @@ Rows of the project's own, all on the core bench unless they say otherwise:
 | read energy, 16 bits (measured, no bound) | | 7.36 pJ | tt, 1.8 V |
 | idle current, clock running (measured, no bound) | | 45.8 uA | tt, 1.8 V |
 
-The drawn core is 240.1 by 80.8 um with a slice pitch of 8.10 um and carries 2.61 pF of
-wiring (WEI 73.7 fF, WS0 68.2 fF, PLATE 80.0 fF). The weakened cell of the core bench, which
+The drawn core is 240.1 by 81.2 um (19,504 um^2) with a slice pitch of 8.10 um and carries
+2.62 pF of wiring in the extraction of the clean-clone CI run of 6bd7e40; the per-net table in
+`doc/notes/wacore-drawn-loads.md` (2.61 pF; WEI 73.7 fF, WS0 68.2 fF, PLATE 80.0 fF) is from an
+earlier round of the layout. The weakened cell of the core bench, which
 writes only with the assist, is not written at ff_hot on the extracted core, and the plate falls
 0.3 to 0.5 ns after Nd's gate, not within 0.25 ns (`doc/notes/wacore-drawn-loads.md`). The write
 energy rose from 8.76 pJ on the schematic to 17.0 pJ with the drawn core's wiring.
@@ -97,16 +99,28 @@ step: at tt the boost is -145.9 mV at 1.66 V and -13.7 mV at 1.70 V. At ss_cold 
 The shortest clock period with no error in `rw` (`runs/min-period.md`, extracted core) is 5.75 ns
 at tt and 1.80 V, 7.875 ns at ss_cold and 1.62 V, and 9.375 ns at ss_cold and 1.40 V. On the
 schematic core it was 3.69, 5.56 and 8.75 ns, so the 8 ns nominal-range clock of the benches now
-has only 0.125 ns to spare at ss_cold. The crossings (`runs/crossings.md`) and `make core-mismatch`
-(`runs/core-mismatch.md`) were recorded on the schematic core and have not been run again on the
-extracted core.
+has only 0.125 ns to spare at ss_cold. The write sets that cycle (`runs/write-cycle.md`): at ss_cold
+and 1.62 V WDONE rises 4.87 ns after the clock on the extracted core (3.13 ns on the schematic),
+0.59 ns of it in the nominal range's plate command. The plate and its re-clamp are back only 10.6
+ns after the clock, so with the 8 ns clock the second of two consecutive writes there gets no
+boost (+2.9 mV); the datasheet rates 10 ns between writes in the nominal range, and the fix stays
+open (`nominal_write_recovery` in `signoff/pending`). On the extracted core every block's shortest bench holds its
+rows at the crossings outside the locked corners (`runs/crossings.md`), including the MIM
+capacitors at their high corner with fast transistors (-265.2 mV in the core bench at 1.40 V,
+-260.5 mV in `rw`). With 40 mismatch samples the core bench's boost stays inside its windows at
+every corner (`runs/core-mismatch.md`): -211.5 to -263.0 mV at 1.40 V and -15.5 to -18.1 mV at
+1.98 V.
 
 The real-number model follows the extracted core's boost within 2.4 mV at tt and 23.7 mV at
 snfp_cold at supplies that its fit did not use. Its access time matches the two blocks it is
-calibrated on within 0.02 ns, but reads 0.09 to 0.18 ns below the whole macro. With the assist, a
-cell whose pass gates and pull-ups are offset by 512 mV against the write still writes at
-snfp_cold and 1.40 V, against 288 mV without it (`runs/assist-gain.md`). The sequencing ramp reads
-back all 16 words (`runs/sequencing-ramp.md`).
+calibrated on within 0.02 ns, and the whole macro within 0.03 ns at 1.62 V and 0.06 ns at 1.40 V
+once `rw` runs with a 20 ps time step (`runs/access-step.md`). The sign-off deck's 100 ps step
+puts the whole macro's access times 0.07 to 0.15 ns late (`doc/notes/rw-time-step.md`), on the
+safe side of the access rows.
+
+With the assist, a cell whose pass gates and pull-ups are offset by 512 mV against the write still
+writes at snfp_cold and 1.40 V, against 288 mV without it (`runs/assist-gain.md`). The sequencing
+ramp reads back all 16 words (`runs/sequencing-ramp.md`).
 
 The clean-clone `.ci/run` of revision 37f0c43 took 52.4 minutes of wall time on 8 cores
 (229 CPU-minutes), over the 30 minutes that CI aims at. Against the previous run of 31 minutes,
@@ -198,6 +212,8 @@ Other targets:
 | `make crossings` | each block's shortest bench at the crossings outside the locked corners |
 | `make core-mismatch` | the core bench with 40 mismatch samples at every corner, 1.40 and 1.98 V |
 | `make min-period` | the shortest clock at which `rw` has no error, by a fixed number of bisection steps |
+| `make write-cycle` | each edge of a write in `rw` at ss_cold and 1.62 V, extracted core against schematic, and at a 10 ns clock |
+| `make access-step` | `rw`'s access time with the sign-off deck's 100 ps largest step against 20 ps, at every corner |
 | `make assist-gain` | the weakest cell written at snfp_cold with the assist and with it cut |
 | `make range-misuse` | the core bench with RANGE high from 1.62 to 1.98 V at every corner |
 | `make sequencing-ramp` | 16 words written, VDD ramped to 1.40 V and back with RANGE toggled, all read back, recorded under `runs/` |

@@ -45,7 +45,11 @@ the boost capacitors has fallen. Idle cycles (CEN high) and writes leave Q uncha
 The macro has no reset. After the supply comes up, one idle clock (CEN high) must come before the
 first access. It brings the cycle latch and the bitlines to their precharged state from whatever
 state the ramp left (the `powerup` bench of the CI run: a ramp with the cycle latch set and every
-bitline low, one idle clock, then writes and reads with 0 errors at tt).
+bitline low, one idle clock, then writes and reads with 0 errors at tt). Writes in the nominal
+range get their full boost once the release bias has settled, 100 ns after VDD has, as after a
+change of range. Earlier writes still complete, with a boost of about -13 mV on the extracted core
+(the first two writes of the `rw` bench at ss_cold and 1.62 V, 2 and 18 ns after its start,
+`runs/write-cycle.md`).
 
 ## Operating conditions
 
@@ -56,6 +60,7 @@ bitline low, one idle clock, then writes and reads with 0 errors at tt).
 | Q load | 10 fF | 10 fF |
 | input edges | 100 ps, from a sky130_fd_sc_hd buffer | 100 ps |
 | clock period, at least | 8 ns | 12 ns |
+| clock period, a write right after a write, for its full boost | 10 ns | 12 ns |
 
 ### Changing the supply range
 
@@ -104,6 +109,20 @@ write-assist core, the rest schematic):
 
 The specification allows 4.0 ns at 1.62 V and 9.0 ns at 1.40 V.
 
+The sign-off deck limits the transient's time step to 100 ps, which makes every edge of the path
+land slightly late (`doc/notes/rw-time-step.md`), so the table above is on the safe side and
+stands as the rating. `make access-step` (`runs/access-step.md`, extracted write-assist core, the
+rest schematic) runs the same bench with a 20 ps step. At tt and 1.62 V a 10 ps step moves the
+figure by only 7 ps more.
+
+| corner | 1.62 V, 100 ps (ns) | 1.62 V, 20 ps (ns) | 1.40 V, 100 ps (ns) | 1.40 V, 20 ps (ns) |
+|---|---|---|---|---|
+| tt | 1.823 | 1.712 | 2.534 | 2.419 |
+| ss_cold | 2.229 | 2.089 | 3.283 | 3.167 |
+| ff_hot | 1.508 | 1.437 | 2.030 | 1.893 |
+| snfp_cold | 1.846 | 1.727 | 2.630 | 2.482 |
+| fnsp_hot | 1.782 | 1.685 | 2.404 | 2.299 |
+
 Minimum clock period, from `make min-period` (`runs/min-period.md`, extracted write-assist core, the rest schematic): the `rw` bench
 with its clock period bisected, a trial passing with 0 errors.
 
@@ -116,7 +135,25 @@ with its clock period bisected, a trial passing with 0 errors.
 The slowest case sets the rating: an 8 ns clock in the nominal range and a 12 ns clock in the low
 range, which the sign-off benches use. At ss_cold and 1.62 V that leaves only 0.125 ns. On the
 schematic core the same search gave 3.69, 5.56 and 8.75 ns, so the drawn core's wiring lengthens
-the cycle. Which part of the cycle takes the extra time has not been broken down yet.
+the cycle.
+
+The write sets the cycle. `make write-cycle` (`runs/write-cycle.md`, ss_cold, 1.62 V, the `rw`
+bench with the write path's nets saved) times each edge of the slowest write on the extracted core
+and on the schematic. On the extracted core WDONE rises 4.87 ns after CLK (3.13 ns on the
+schematic) and the controller is free again at 7.43 ns (5.45 ns). Of the 1.74 ns that WDONE
+loses, 0.59 ns is the nominal range's plate command and 0.25 ns the plate's fall, and the rest is
+shared out over WE, the select lines, the replica bitline, the fire latch and the re-clamp, each
+loaded by its drawn wiring.
+
+The plate recovers later still. In the nominal range the plate command falls 8.2 ns after CLK,
+the plate is back at VDD at 10.0 ns and the re-clamp REC at 10.6 ns (7.0 ns on the schematic). A write that starts
+before REC is back ends at once and gets no boost. With the 8 ns clock the second of two
+consecutive writes at ss_cold and 1.62 V reaches +2.9 mV against -147.5 mV for the first, and
+with a 10 ns clock both reach about -148 mV. A normal cell still writes at 1.62 V without the
+boost, so `rw` reads back every word at 8 ns, but writes that follow writes must be 10 ns apart in
+the nominal range to keep their assist. This stays open in `signoff/pending`
+(`doc/notes/write-recovery-nominal.md`). In the low range the plate is fired from the replica's Nd
+gate instead, and every write of the `rw` bench at 12 ns reaches its full boost.
 
 Setup and hold of the inputs to the CLK rise, from the `setuphold` bench (`runs/setup-hold.md`,
 schematic input flops and controller). One data edge on every input at once is moved across the
@@ -218,7 +255,9 @@ adds about 7 pJ to the schematic's figure. The row stays open in `signoff/pendin
 idle it passes the user's CEN, WEN, A and D through. A rising edge on BIST_START makes it take the
 pins and run the six March C- elements over solid words, one operation per clock: up w0, up r0 w1,
 up r1 w0, down r0 w1, down r1 w0, up r0. It samples each read's Q at the next rising edge and
-compares it one cycle later, so the access time must stay below one clock period. BIST_DONE rises 162 cycles after the edge
+compares it one cycle later, so the access time must stay below one clock period. Its first
+element writes on every clock, so in the nominal range its clock must keep writes 10 ns apart for
+them to get their boost. BIST_DONE rises 162 cycles after the edge
 that samples BIST_START, together with BIST_PASS or BIST_FAIL, and BIST_FAIL_ADDR holds the first
 failing address. `doc/bist.md` has its ports.
 
@@ -287,8 +326,9 @@ corner's coefficients from the CI run, beside the run's transistor figures:
 ![Access time against VDD](../runs/access-vdd.png)
 
 The model's access time is calibrated on two blocks, the control path from CLK to the wordline
-and the read column from the wordline to Q, and it matches their sum within 0.02 ns. It reads 0.09
-to 0.18 ns below the whole macro's `rw` figure at every corner (2.07 against 2.23 ns at ss_cold and
-1.62 V, 3.11 against 3.28 ns at 1.40 V), so part of the whole macro's path is not in those two
-blocks. Where that time goes has not been traced yet, so the model's access time is an estimate
-that runs slightly fast.
+and the read column from the wordline to Q, and it matches their sum within 0.02 ns. Against the
+whole macro it reads 0.01 to 0.03 ns below the `rw` bench run with a 20 ps step at 1.62 V and 0.03
+to 0.06 ns below it at 1.40 V (2.07 against 2.09 ns at ss_cold and 1.62 V, 3.10 against 3.17 ns at
+1.40 V, `runs/access-step.md`). The plot compares it with the sign-off figures, which sit 0.07 to
+0.15 ns above the 20 ps ones. The model gives every write its boost however soon it follows the
+last one, so it does not show the 10 ns that the nominal range needs between writes.
