@@ -29,7 +29,7 @@ core sit between the halves, so every bitline carries eight cells.
 
 ## Results
 
-The figures below come from the clean-clone run of `.ci/run` on revision 37f0c43, whose table is
+The figures below come from the clean-clone run of `.ci/run` on revision 2170e5e, whose table is
 `runs/signoff-table.md`. The datasheet (`doc/datasheet.md`) gives the macro as a user sees it, with
 the figures of the same run and of the recorded make targets. The write-assist core is drawn (`layout/wa_core.py`) and every macro
 bench simulates its extraction (Magic, capacitance only); the other blocks are schematics, which is
@@ -122,12 +122,11 @@ With the assist, a cell whose pass gates and pull-ups are offset by 512 mV again
 writes at snfp_cold and 1.40 V, against 288 mV without it (`runs/assist-gain.md`). The sequencing
 ramp reads back all 16 words (`runs/sequencing-ramp.md`).
 
-The clean-clone `.ci/run` of revision 37f0c43 took 52.4 minutes of wall time on 8 cores
-(229 CPU-minutes), over the 30 minutes that CI aims at. Against the previous run of 31 minutes,
-the macro's rows took 2560 s instead of 1755 s, with the model bench (about 8 CPU-minutes a
-corner), the flow and the self-test benches added, and the planted faults 464 s instead of 36 s,
-because the half-area Cboost fault redraws the core and reruns the model bench. Each whole-macro run holds about 3.5 GB, so `make test` runs at
-most one simulation per 4 GB of memory.
+The clean-clone `.ci/run` of revision 2170e5e took 44.1 minutes of wall time on 8 cores
+(195 CPU-minutes), over the 30 minutes that CI aims at. The macro's rows took 2180 s and its
+planted faults 374 s, most of it the half-area Cboost fault, which redraws the core and reruns the
+model bench (about 8 CPU-minutes a corner). Each whole-macro run holds about 3.5 GB, so `make test`
+runs at most one simulation per 4 GB of memory.
 
 ## Operation
 

@@ -11,7 +11,7 @@ gates never see more than 2.1 V.
 Every figure below names the run that made it and whether it comes from the schematic, from the
 extracted layout of the write-assist core (the rest of the macro is schematic), or from the
 real-number model. "CI run" means the clean-clone run of `.ci/run` whose table is
-`runs/signoff-table.md` (revision 37f0c43). The corners are those of the sign-off:
+`runs/signoff-table.md` (revision 2170e5e). The corners are those of the sign-off:
 
 | corner | process | temperature | role |
 |---|---|---|---|
@@ -46,9 +46,9 @@ The macro has no reset. After the supply comes up, one idle clock (CEN high) mus
 first access. It brings the cycle latch and the bitlines to their precharged state from whatever
 state the ramp left (the `powerup` bench of the CI run: a ramp with the cycle latch set and every
 bitline low, one idle clock, then writes and reads with 0 errors at tt). Writes in the nominal
-range get their full boost once the release bias has settled, 100 ns after VDD has, as after a
-change of range. Earlier writes still complete, with a boost of about -13 mV on the extracted core
-(the first two writes of the `rw` bench at ss_cold and 1.62 V, 2 and 18 ns after its start,
+range get the boost shown under Write assist only once the release bias has settled, 100 ns
+after VDD has, as after a change of range. Earlier writes still complete, with a boost of about
+-13 mV on the extracted core (the first two writes of the `rw` bench at ss_cold and 1.62 V, 2 and 18 ns after its start,
 `runs/write-cycle.md`).
 
 ## Operating conditions

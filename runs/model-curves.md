@@ -1,6 +1,6 @@
 # The real-number model against VDD
 
-Model, `model/sram16x16_rnm.sv` with the coefficients that the `model` bench fitted at each corner in the clean-clone CI run of revision 37f0c43, from `make model-curves`. RANGE is high (lowrange = 1) from 1.30 to 1.60 V and low from 1.62 V. The plot draws the same run's transistor access times (`rw`, extracted write-assist core, the rest schematic) as points.
+Model, `model/sram16x16_rnm.sv` with the coefficients that the `model` bench fitted at each corner in the clean-clone CI run of revision 2170e5e, from `make model-curves`. RANGE is high (lowrange = 1) from 1.30 to 1.60 V and low from 1.62 V. The plot draws the same run's transistor access times (`rw`, extracted write-assist core, the rest schematic) as points.
 
 | corner | VDD (V) | lowrange | access (ns) | boost (mV) | write succeeds |
 |---|---|---|---|---|---|
