@@ -33,9 +33,7 @@ class Point:
 
 def step_copy(folder, deck_text, step_ps, post):
     """A copy of the rw deck with its own largest step, and a configuration that adds it as a bench."""
-    text, count = TRAN.subn(f".tran 10p {{tstop}} 0 {step_ps:g}p uic", deck_text)
-    if count != 1:
-        raise sweep.SweepError(f"the rw deck has {count} '.tran 10p {{tstop}} 0 STEP uic' lines, not 1")
+    text = sweep.one_line(TRAN, f".tran 10p {{tstop}} 0 {step_ps:g}p uic", deck_text, "'.tran 10p {tstop} 0 STEP uic'")
     return sweep.deck_copy(folder, text, BENCH, post, "step.toml")
 
 

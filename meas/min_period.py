@@ -1,13 +1,11 @@
 """Shortest clock period with no rw error, by bisection over tck on copies of the rw deck."""
 import argparse
-import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from meas import sweep
 
-TCK = re.compile(r"^\.param tck=.*$", re.MULTILINE)
 TRIAL_BENCH = "rw_trial"
 
 
@@ -27,9 +25,7 @@ def bisect(passes, low, high, steps):
 
 def trial_config(folder, deck_text, period_ns, post):
     """A copy of the rw deck with its own tck, and a configuration that adds it as a bench."""
-    text, count = TCK.subn(f".param tck={period_ns:.4f}n", deck_text)
-    if count != 1:
-        raise sweep.SweepError(f"the rw deck has {count} '.param tck=' lines, not 1")
+    text = sweep.one_line(sweep.TCK, f".param tck={period_ns:.4f}n", deck_text, "'.param tck='")
     return sweep.deck_copy(folder, text, TRIAL_BENCH, post, "trial.toml")
 
 

@@ -167,6 +167,17 @@ def simulate(config, benches, corners, out, at=(), samples=None, jobs=2, log=Non
     return text
 
 
+TCK = re.compile(r"^\.param tck=.*$", re.MULTILINE)
+
+
+def one_line(pattern, replacement, text, what):
+    """text with the one line that pattern matches replaced; SweepError unless exactly one matches."""
+    text, count = pattern.subn(replacement, text)
+    if count != 1:
+        raise SweepError(f"the rw deck has {count} {what} lines, not 1")
+    return text
+
+
 def deck_copy(folder, text, bench, post, config_name):
     """A deck written into folder, and a configuration that adds it to the macro's as a bench."""
     folder.mkdir(parents=True, exist_ok=True)

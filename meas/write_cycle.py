@@ -37,7 +37,6 @@ SEGMENTS = (
 )
 WDONE = 8
 SAVE = re.compile(r"^\.save (.*)$", re.MULTILINE)
-TCK = re.compile(r"^\.param tck=.*$", re.MULTILINE)
 WORD = 16
 WRDATA = re.compile(rf"^(linearize|wrdata {WAVES}) (.*)$", re.MULTILINE)
 
@@ -45,9 +44,7 @@ WRDATA = re.compile(rf"^(linearize|wrdata {WAVES}) (.*)$", re.MULTILINE)
 def traced_copy(folder, deck_text, post, period_ns=None):
     """A copy of the rw deck that also saves and writes the write path's nets, and its configuration."""
     if period_ns is not None:
-        deck_text, count = TCK.subn(f".param tck={period_ns:g}n", deck_text)
-        if count != 1:
-            raise sweep.SweepError(f"the rw deck has {count} '.param tck=' lines, not 1")
+        deck_text = sweep.one_line(sweep.TCK, f".param tck={period_ns:g}n", deck_text, "'.param tck='")
     nets = dict.fromkeys(net for _, net, _, _ in SEGMENTS if net != "clk")
     extra = " " + " ".join(f"v({net})" for net in nets)
     text, saves = SAVE.subn(lambda found: found.group(0) + extra, deck_text)
@@ -61,6 +58,7 @@ def write_cycles(time, waves, vdd):
     """Edge times of each write cycle (CEN and WEN low at the clock), relative to its CLK edge."""
     half = vdd / 2
     rises = crossings(time, waves["clk"], half, 1)
+    edges_of = {(net, direction): crossings(time, waves[net], half, direction) for _, net, direction, _ in SEGMENTS}
     cycles = []
     for index, start in enumerate(rises):
         if start < 1e-9 or index + 1 >= len(rises):
@@ -71,7 +69,7 @@ def write_cycles(time, waves, vdd):
         edges, missing = [], None
         for label, net, direction, anchor in SEGMENTS:
             after = start if anchor is None else edges[anchor]
-            found = crossings(time, waves[net], half, direction)
+            found = edges_of[net, direction]
             found = found[(found >= after) & (found < start + 3 * (rises[index + 1] - start))]
             if not len(found):
                 missing = label
