@@ -150,7 +150,7 @@ def sense_vectors():
 def rw_deck(title, build):
     deck = Deck(title, "{8n+4n*lowrange}")
     build(deck)
-    vectors = pin_vectors() + [f"q{k}" for k in range(16)] + ["xm.sae"] + sense_vectors() + bitline_vectors()
+    vectors = pin_vectors() + [f"q{k}" for k in range(16)] + ["xm.sae", "xm.we"] + sense_vectors() + bitline_vectors()
     return deck.render(vectors, waves_control("rw.txt", vectors))
 
 
@@ -198,7 +198,7 @@ def powerup_deck():
     deck.write(15, WORD)
     deck.read(0)
     deck.read(15)
-    vectors = pin_vectors() + [f"q{k}" for k in range(16)] + ["xm.sae"] + sense_vectors() + bitline_vectors()
+    vectors = pin_vectors() + [f"q{k}" for k in range(16)] + ["xm.sae", "xm.we"] + sense_vectors() + bitline_vectors()
     return deck.render(vectors, waves_control("rw.txt", vectors))
 
 
@@ -215,7 +215,7 @@ def sequencing_deck():
     deck.range_source = ("Vranges ranges 0 pwl(0 0 {t0+19.5*tck} 0 {t0+19.5*tck+100p} 1.40 "
                          "{t0+22.5*tck} 1.40 {t0+22.5*tck+100p} 0)")
     pattern_sequence(deck, idles=12)
-    vectors = pin_vectors() + [f"q{k}" for k in range(16)] + ["xm.sae"] + sense_vectors() + bitline_vectors()
+    vectors = pin_vectors() + [f"q{k}" for k in range(16)] + ["xm.sae", "xm.we"] + sense_vectors() + bitline_vectors()
     return deck.render(vectors, waves_control("rw.txt", vectors))
 
 

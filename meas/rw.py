@@ -5,7 +5,10 @@ clock edge, follows the pins sampled at each clock rise, and expects every read 
 addressed word on Q.
 Figures: t_access_ns (each read; a read whose expected edge is missing prints the cycle
 length, a bound it has not met), split_mv (smallest split of the sense nodes SA and SAB as
-SAE starts to rise, signed by the data), boost_mv (lowest level of each written bitline), errors.
+SAE starts to rise, signed by the data), boost_mv (lowest level of each written bitline),
+boost_repeat_mv (the same, for writes that follow a write by one clock), after_we_mv (lowest
+level of each written bitline from WE's fall to the next clock), errors (bit errors, plus one
+for each write whose WE does not fall before the next clock).
 """
 import os
 import re
@@ -63,8 +66,9 @@ def check(time, waves, memory):
     if len(rises) == 0:
         raise WaveError("no clock edge")
     q_state = word_at(time, waves, "q", rises[0] - 0.05e-9, vdd)
-    figures = {"t_access_ns": [], "split_mv": [], "boost_mv": []}
+    figures = {"t_access_ns": [], "split_mv": [], "boost_mv": [], "boost_repeat_mv": [], "after_we_mv": []}
     errors = 0
+    wrote = False
     for index, start in enumerate(rises):
         end = rises[index + 1] if index + 1 < len(rises) else time[-1]
         sample = start + 0.02e-9
@@ -73,6 +77,7 @@ def check(time, waves, memory):
         address = word_at(time, waves, "a", sample, vdd, bits=4)
         data = word_at(time, waves, "d", sample, vdd)
         window = (time > start) & (time <= end)
+        follows_write, wrote = wrote, not cen and not wen
         if cen or not wen:
             # Q must hold through idle and write cycles.
             for bit in range(16):
@@ -83,10 +88,19 @@ def check(time, waves, memory):
             if not cen:
                 memory[address] = data
                 half = "u" if address >= 8 else "l"
+                we_falls = crossings(time, waves["xm.we"], vdd / 2, -1)
+                we_falls = we_falls[(we_falls > start) & (we_falls < end)]
+                if len(we_falls) == 0:
+                    errors += 1
                 for bit in range(16):
                     line = f"xm.bl{half}{bit}" if not (data >> bit) & 1 else f"xm.blb{half}{bit}"
-                    lowest = boosts(time, waves[line][:, None], start, end)
-                    figures["boost_mv"].append(1000.0 * float(lowest[0]))
+                    lowest = 1000.0 * float(boosts(time, waves[line][:, None], start, end)[0])
+                    figures["boost_mv"].append(lowest)
+                    if follows_write:
+                        figures["boost_repeat_mv"].append(lowest)
+                    if len(we_falls):
+                        after = boosts(time, waves[line][:, None], we_falls[0], end)
+                        figures["after_we_mv"].append(1000.0 * float(after[0]))
             continue
         expected = memory[address]
         worst = None
@@ -124,7 +138,7 @@ def main():
     try:
         with open(os.path.join(folder, "run.sp")) as handle:
             memory = initial_state(handle.read())
-        need = ["clk", "cen", "wen", "xm.sae"] + [f"a{k}" for k in range(4)]
+        need = ["clk", "cen", "wen", "xm.sae", "xm.we"] + [f"a{k}" for k in range(4)]
         need += [f"d{k}" for k in range(16)] + [f"q{k}" for k in range(16)]
         need += [f"xm.sa{k}" for k in range(16)] + [f"xm.sab{k}" for k in range(16)]
         time, waves = read(os.path.join(folder, "rw.txt"), need=need)

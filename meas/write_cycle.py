@@ -45,7 +45,9 @@ def traced_copy(folder, deck_text, post, period_ns=None):
     """A copy of the rw deck that also saves and writes the write path's nets, and its configuration."""
     if period_ns is not None:
         deck_text = sweep.one_line(sweep.TCK, f".param tck={period_ns:g}n", deck_text, "'.param tck='")
-    nets = dict.fromkeys(net for _, net, _, _ in SEGMENTS if net != "clk")
+    saved = SAVE.search(deck_text)
+    saved = saved.group(1).split() if saved else []
+    nets = dict.fromkeys(net for _, net, _, _ in SEGMENTS if net != "clk" and f"v({net})" not in saved)
     extra = " " + " ".join(f"v({net})" for net in nets)
     text, saves = SAVE.subn(lambda found: found.group(0) + extra, deck_text)
     text, writes = WRDATA.subn(lambda found: found.group(0) + extra, text)

@@ -29,7 +29,7 @@ def ic_lines(memory, q_start):
 
 
 def synthesize(cycles, memory, q_start, dip=-0.2, access=ACCESS, skip_toggle=None, write_glitch=False,
-               regenerate=False):
+               regenerate=False, dips=None, kick=None, stuck_we=False):
     """Waves of an ideal macro running cycles: ("w", address, data), ("r", address) or ("i",)."""
     time = np.arange(0, START + len(cycles) * PERIOD + 0.5e-9, 5e-12)
     clock_phase = ((time - START) % PERIOD) < PERIOD / 2
@@ -39,6 +39,7 @@ def synthesize(cycles, memory, q_start, dip=-0.2, access=ACCESS, skip_toggle=Non
     lines = {f"xm.{kind}{half}{k}": np.full_like(time, VDD) for kind in ("bl", "blb") for half in "ul" for k in range(16)}
     sense = {f"xm.{kind}{k}": np.full_like(time, VDD) for kind in ("sa", "sab") for k in range(16)}
     sae = np.zeros_like(time)
+    we = np.zeros_like(time)
     memory = dict(memory)
     for index, cycle in enumerate(cycles):
         begin = START + index * PERIOD
@@ -55,11 +56,15 @@ def synthesize(cycles, memory, q_start, dip=-0.2, access=ACCESS, skip_toggle=Non
         half = "u" if address >= 8 else "l"
         if cycle[0] == "w":
             memory[address] = data
+            we[(time > begin + 0.8e-9) & (time < begin + (PERIOD + 1e-9 if stuck_we else 3.5e-9))] = VDD
             dipping = (time > begin + 1.5e-9) & (time < begin + 2e-9)
+            kicked = (time > begin + 3.7e-9) & (time < begin + 3.8e-9)
             for k in range(16):
                 line = f"xm.bl{half}{k}" if not (data >> k) & 1 else f"xm.blb{half}{k}"
                 lines[line][time > begin + 1e-9] = 0.0
-                lines[line][dipping] = dip
+                lines[line][dipping] = dips.get(index, dip) if dips else dip
+                if kick is not None:
+                    lines[line][kicked] = kick
                 lines[line][time > begin + 4e-9] = VDD
             if write_glitch:
                 outputs["q3"][(time > begin + 2e-9) & (time < begin + 2.2e-9)] = VDD - outputs["q3"][0]
@@ -82,6 +87,7 @@ def synthesize(cycles, memory, q_start, dip=-0.2, access=ACCESS, skip_toggle=Non
     waves.update(pins)
     waves.update(outputs)
     waves["xm.sae"] = sae
+    waves["xm.we"] = we
     waves.update(lines)
     waves.update(sense)
     return time, waves
@@ -123,6 +129,42 @@ def test_boost_depth_and_sign():
     time, waves = synthesize(SEQUENCE, MEMORY, WORD, dip=-0.1)
     figures, _ = rw.check(time, waves, dict(MEMORY))
     assert max(figures["boost_mv"]) == pytest.approx(-100, abs=1)
+
+
+def test_repeat_boost_is_the_write_after_a_write():
+    # The second write of the pair is shallower, and only it counts as a repeat.
+    sequence = [("w", 0, WORD), ("w", 15, ~WORD & 0xFFFF), ("r", 0), ("w", 0, ~WORD & 0xFFFF), ("i",)]
+    time, waves = synthesize(sequence, MEMORY, WORD, dips={0: -0.2, 1: -0.05, 3: -0.15})
+    figures, errors = rw.check(time, waves, dict(MEMORY))
+    assert errors == 0
+    assert len(figures["boost_repeat_mv"]) == 16
+    assert figures["boost_repeat_mv"] == pytest.approx([-50] * 16, abs=1)
+    assert sorted(set(round(v) for v in figures["boost_mv"])) == [-200, -150, -50]
+
+
+def test_repeat_boost_in_the_other_order():
+    sequence = [("w", 0, WORD), ("w", 15, ~WORD & 0xFFFF), ("i",)]
+    time, waves = synthesize(sequence, MEMORY, WORD, dips={0: -0.05, 1: -0.2})
+    figures, _ = rw.check(time, waves, dict(MEMORY))
+    assert figures["boost_repeat_mv"] == pytest.approx([-200] * 16, abs=1)
+
+
+def test_bitline_after_we_falls():
+    time, waves = synthesize(SEQUENCE, MEMORY, WORD)
+    figures, _ = rw.check(time, waves, dict(MEMORY))
+    # the boost itself lies before WE's fall, so the clamped line reads ground
+    assert figures["after_we_mv"] == pytest.approx([0] * 16, abs=1)
+    time, waves = synthesize(SEQUENCE, MEMORY, WORD, kick=-0.08)
+    figures, _ = rw.check(time, waves, dict(MEMORY))
+    assert figures["after_we_mv"] == pytest.approx([-80] * 16, abs=1)
+    assert min(figures["boost_mv"]) == pytest.approx(-200, abs=1)
+
+
+def test_write_that_never_ends_is_an_error():
+    time, waves = synthesize(SEQUENCE, MEMORY, WORD, stuck_we=True)
+    figures, errors = rw.check(time, waves, dict(MEMORY))
+    assert errors == 1
+    assert figures["after_we_mv"] == []
 
 
 def test_missing_toggle_is_an_error_and_fails_access():
