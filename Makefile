@@ -12,7 +12,7 @@ setup:
 	python3 -m pip install --no-cache-dir -q -r requirements.txt
 
 # typical-corner rw run and its figures
-main: setup decks
+main: setup decks layout
 	signoff sim -j $(JOBS) $(CONFIG) rw --corner tt
 
 test: setup pytest signoff
@@ -24,14 +24,14 @@ signoff: decks layout model
 	@set -e; for config in $(CONFIGS); do signoff run -j $(JOBS) $$config; done
 
 # one bench at one corner, e.g. make sim BENCH=wmargin CORNER=snfp_cold AT=vdd=1.4,lowrange=1
-sim: decks
+sim: decks layout
 	signoff sim -j $(JOBS) $(CONFIG) $(BENCH) --corner $(CORNER) $(if $(AT),--at $(AT))
 
 decks:
 	python3 benches/gen_decks.py
 
 # all 16 words written and read back at tt; the table is kept, failures too
-pattern16: decks
+pattern16: decks layout
 	mkdir -p runs
 	signoff sim $(RECORDS) pattern16 --corner tt --out build/pattern16 2>&1 | tee runs/pattern16.log
 	python3 -m meas.record build/pattern16/spec/pattern16/tt/post.log runs/pattern16.md \
@@ -40,7 +40,7 @@ pattern16: decks
 
 # 16 words written at 1.80 V, VDD ramped to 1.40 V and back with RANGE raised and dropped in
 # idle cycles, then all words read back at tt; the table is kept, failures too
-sequencing-ramp: decks
+sequencing-ramp: decks layout
 	mkdir -p runs
 	signoff sim $(RECORDS) sequencing --corner tt --out build/sequencing 2>&1 | tee runs/sequencing-ramp.log
 	python3 -m meas.record build/sequencing/spec/sequencing/tt/post.log runs/sequencing-ramp.md \
@@ -48,13 +48,13 @@ sequencing-ramp: decks
 	  "Extracted write-assist core (the rest schematic), bench sequencing at tt (27 C): 16 words written at 1.80 V with RANGE low, VDD ramped to 1.40 V in idle cycles, RANGE raised at 1.40 V and dropped before VDD returns to 1.80 V, then all 16 words read back; made by make sequencing-ramp."
 
 # setup and hold of A, D, WEN and CEN at tt and ss_cold, both ranges' supplies
-setup-hold:
+setup-hold: layout
 	mkdir -p runs
 	signoff sim -j $(SWEEP_JOBS) $(RECORDS) setuphold --corner tt,ss_cold --at vdd=1.80,1.62,1.40 --out build/setuphold 2>&1 | tee runs/setup-hold.log
 	python3 -m meas.setup_hold --record build/setuphold runs/setup-hold.md
 
 # the write at the hardest corner of the nominal range, where the boost is attenuated
-wmargin-nominal: decks
+wmargin-nominal: decks layout
 	mkdir -p runs
 	signoff sim -j $(JOBS) $(CONFIG) wmargin --corner snfp_cold --at vdd=1.62,1.98 --at lowrange=0 \
 	  --samples 40 --out build/wmargin-nominal 2>&1 | tee runs/wmargin-nominal.log
@@ -98,12 +98,12 @@ MODEL_SOURCE ?= the signoff run in $(MODEL_RUN)
 
 .PHONY: boost-sweep range-misuse core-mismatch min-period crossings model-curves access-step write-cycle
 
-boost-sweep:
+boost-sweep: layout
 	python3 -m meas.boost_sweep --corners "$(SWEEP_CORNERS)" --low "$(BOOST_LOW)" --nominal "$(BOOST_NOMINAL)" \
 	  --jobs $(SWEEP_JOBS) --work $(SWEEP_WORK)/boost-sweep --record $(RECORD)
 
 # RANGE left high above the low range, as the datasheet forbids: the boost it gives
-range-misuse:
+range-misuse: layout
 	python3 -m meas.boost_sweep --name range-misuse --corners "$(SWEEP_CORNERS)" --low "$(MISUSE_SUPPLIES)" --nominal "" \
 	  --jobs $(SWEEP_JOBS) --work $(SWEEP_WORK)/range-misuse --record $(RECORD)
 
@@ -111,25 +111,25 @@ range-misuse:
 model-curves: model
 	python3 -m meas.model_curves $(MODEL_RUN) --source "$(MODEL_SOURCE)" --work $(SWEEP_WORK)/model-curves --record $(RECORD)
 
-core-mismatch:
+core-mismatch: layout
 	python3 -m meas.core_mismatch --bench $(MISMATCH_BENCH) --corners "$(SWEEP_CORNERS)" \
 	  --samples $(MISMATCH_SAMPLES) --jobs $(SWEEP_JOBS) --work $(SWEEP_WORK)/core-mismatch --record $(RECORD)
 
-min-period: decks
+min-period: decks layout
 	python3 -m meas.min_period --conditions "$(PERIOD_CONDITIONS)" --steps $(PERIOD_STEPS) \
 	  --jobs $(SWEEP_JOBS) --work $(SWEEP_WORK)/min-period --record $(RECORD)
 
 # the rw bench's access time against the largest step of its transient, on copies of its deck
-access-step: decks
+access-step: decks layout
 	python3 -m meas.access_step --points "$(ACCESS_POINTS)" --jobs $(SWEEP_JOBS) \
 	  --work $(SWEEP_WORK)/access-step --record $(RECORD)
 
 # where the write cycle's time goes, extracted core against schematic, at the slowest nominal corner
 WRITE_CONDITION ?= --corner ss_cold --vdd 1.62 --lowrange 0 --period 10
-write-cycle: decks
+write-cycle: decks layout
 	python3 -m meas.write_cycle $(WRITE_CONDITION) --work $(SWEEP_WORK)/write-cycle --record $(RECORD)
 
-crossings: decks
+crossings: decks layout
 	python3 -m meas.crossings --benches "$(CROSS_BENCHES)" --jobs $(SWEEP_JOBS) \
 	  --work $(SWEEP_WORK)/crossings --record $(RECORD)
 
@@ -146,7 +146,7 @@ layout-png: layout
 
 # the weakest accessed cell that still writes, with the assist and without it, at snfp_cold
 .PHONY: assist-gain
-assist-gain: decks
+assist-gain: decks layout
 	python3 -m meas.assist_gain --jobs $(SWEEP_JOBS) --work $(SWEEP_WORK)/assist-gain --record $(RECORD)
 
 # Real-number model and its sweep bench, built once for the model bench

@@ -178,18 +178,18 @@ so the change happens within one 60 mV step (`doc/notes/wacore-attenuation-order
 
 ## Tools
 
-The project needs these tools on the machine, as they are installed on the `chip` machines:
+The project needs these tools on the machine:
 
-| tool | use |
-|---|---|
-| `signoff` | the project's sign-off; only SIGNOFF PASS on its last line is signed off (SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`) |
-| ngspice 45 | every bench |
-| SKY130A under `$PDK_ROOT` | device models and the kit buffer `sky130_fd_sc_hd__buf_2` used by the benches |
-| Python 3 with numpy, scipy, matplotlib and pytest | measurements, the model's fit, sweep tables and plots, and their tests (`requirements.txt`, installed by `make setup`) |
-| KLayout's Python module (`$PYTHON_EXE`) | `layout/wa_core.py`, which draws the write-assist core |
-| Verilator 5 | the real-number model (`make model`) and the self-test testbench |
-| Icarus Verilog | the self-test controller's reset test |
-| OpenROAD-flow-scripts (`$FLOW_HOME`) with Yosys, OpenROAD and KLayout | the self-test controller's flow on sky130hd (`flow/run.sh`) |
+| tool | version used | use |
+|---|---|---|
+| `signoff` | as installed | the project's sign-off; only SIGNOFF PASS on its last line is signed off (SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`) |
+| ngspice | 45 | every bench |
+| SKY130A under `$PDK_ROOT` | sky130A | device models and the kit buffer `sky130_fd_sc_hd__buf_2` used by the benches |
+| Python 3 with numpy, scipy, matplotlib and pytest | 3.11 | measurements, the model's fit, sweep tables and plots, and their tests (`requirements.txt`, installed by `make setup`) |
+| KLayout's Python module (`$PYTHON_EXE`) | 0.30 | `layout/wa_core.py`, which draws the write-assist core |
+| Verilator | 5.046 (5 or later) | the real-number model (`make model`) and the self-test testbench |
+| Icarus Verilog | 13.0 | the self-test controller's reset test |
+| OpenROAD-flow-scripts (`$FLOW_HOME`) with Yosys, OpenROAD and KLayout | OpenROAD 26Q2, Yosys 0.69 | the self-test controller's flow on sky130hd (`flow/run.sh`) |
 
 ## Commands
 
