@@ -1,4 +1,5 @@
 CONFIG := signoff/sram16x16.toml
+comma := ,
 RECORDS := benches/records.toml
 CORNER ?= tt
 BENCH ?= rw
@@ -11,9 +12,9 @@ JOBS ?= $(shell python3 -c "import os; gib = os.sysconf('SC_PAGE_SIZE') * os.sys
 setup:
 	python3 -m pip install --no-cache-dir -q -r requirements.txt
 
-# typical-corner rw run and its figures
+# the rw bench at the typical corner and 1.8 V, with its figures
 main: setup decks layout
-	signoff sim -j $(JOBS) $(CONFIG) rw --corner tt
+	signoff sim $(CONFIG) rw --corner tt --at vdd=1.8 --at lowrange=0
 
 test: setup pytest signoff
 
@@ -25,7 +26,7 @@ signoff: decks layout model
 
 # one bench at one corner, e.g. make sim BENCH=wmargin CORNER=snfp_cold AT=vdd=1.4,lowrange=1
 sim: decks layout
-	signoff sim -j $(JOBS) $(CONFIG) $(BENCH) --corner $(CORNER) $(if $(AT),--at $(AT))
+	signoff sim -j $(JOBS) $(CONFIG) $(BENCH) --corner $(CORNER) $(foreach setting,$(subst $(comma), ,$(AT)),--at $(setting))
 
 decks:
 	python3 benches/gen_decks.py

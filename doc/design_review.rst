@@ -208,6 +208,17 @@ patched copies. The rows below record what changed. Figures are from the schemat
        capacitors at both ends of the slice row.
      - ``core.bl0_edge_mv``: +11 to +29 mV at 1.40 V, +36 mV at tt 1.62 V, so the 30 mV aim is
        missed by 6 mV there.
+   * - R3-6
+     - medium
+     - The sense-split rows read the half-bitlines (at least 1181 mV), but the latch sees its
+       nodes through PMOS isolation that passes low levels poorly, and the read replica's detector
+       trips late, so the bitlines are fully swung when SAE rises.
+     - The split is taken on SA and SAB as SAE passes 10 % of VDD, signed by the data
+       (``doc/notes/read-sense-split.md``). A detector that trips earlier in the replica's fall
+       is not built, so the read energy and access time keep that margin.
+     - Own rows sense_split_nom (253.8 mV at ff_hot, 1.62 V) and sense_split_low (215.6 mV at
+       tt, 1.40 V) in ``rw`` on the extracted core, clean-clone run of 2170e5e
+       (``runs/signoff-table.md``).
    * - R3-7
      - low
      - NBOOST rose to 89 mV at 1.98 V while 16 bitlines discharged through Nd.

@@ -194,7 +194,7 @@ The project needs these tools on the machine:
 ## Commands
 
 ```
-make main     # the typical-corner rw run: writes and reads at 1.8, 1.62, 1.98 and 1.40 V, prints its figures
+make main     # the rw bench at tt and 1.8 V, extracted core: writes and reads, prints its figures
 make test     # pytest, then `signoff run` on every configuration in signoff/ (what .ci/run calls)
 ```
 
