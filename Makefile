@@ -14,7 +14,7 @@ setup:
 
 # the rw bench at the typical corner and 1.8 V, with its figures
 main: setup decks layout
-	signoff sim $(CONFIG) rw --corner tt --at vdd=1.8 --at lowrange=0
+	signoff sim $(RECORDS) rw_once --corner tt --out build/main
 
 test: setup pytest signoff
 
