@@ -96,7 +96,7 @@ MISUSE_SUPPLIES ?= 1.62 1.70 1.80 1.90 1.98
 MODEL_RUN ?= build/signoff/sram16x16
 MODEL_SOURCE ?= the signoff run in $(MODEL_RUN)
 
-.PHONY: boost-sweep range-misuse core-mismatch min-period crossings model-curves access-step write-cycle
+.PHONY: boost-sweep range-misuse core-mismatch min-period crossings model-curves access-step write-cycle energy-ledger
 
 boost-sweep:
 	python3 -m meas.boost_sweep --corners "$(SWEEP_CORNERS)" --low "$(BOOST_LOW)" --nominal "$(BOOST_NOMINAL)" \
@@ -132,6 +132,11 @@ write-cycle: decks
 crossings: decks
 	python3 -m meas.crossings --benches "$(CROSS_BENCHES)" --jobs $(SWEEP_JOBS) \
 	  --work $(SWEEP_WORK)/crossings --record $(RECORD)
+
+# where each picojoule of a write goes, block by block and phase by phase, extracted core against
+# schematic, at the write_energy row's corner and supply; one whole-macro run at a time
+energy-ledger: decks layout
+	python3 -m meas.energy_ledger --work $(SWEEP_WORK)/energy-ledger --record $(RECORD)
 
 # Layout of the write-assist core, drawn by klayout.db from its SPICE netlist (macro/wa_core.sp and the blocks).
 PYTHON_EXE ?= python3
