@@ -719,10 +719,12 @@ def balance(energies, figure, what):
 
 
 def revision():
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, stdout=subprocess.PIPE, text=True)
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                           stdout=subprocess.PIPE, text=True)
-    return head.stdout.strip() + (" with uncommitted changes" if dirty.stdout.strip() else "")
+    """The checkout's branch and revision, and whether tracked files differ from it."""
+    def git(*words):
+        return subprocess.run(["git", *words], cwd=ROOT, stdout=subprocess.PIPE, text=True).stdout.strip()
+
+    text = f"revision {git('rev-parse', '--short', 'HEAD')} of branch {git('rev-parse', '--abbrev-ref', 'HEAD')}"
+    return text + (" with uncommitted changes" if git("status", "--porcelain", "--untracked-files=no") else "")
 
 
 def pj(value):
@@ -807,8 +809,8 @@ def ledger(where, results, floor, core_rows, slow, vdd):
     limit = sweep.row_bound(sweep.load_config(), ROW).high
     text = ["# Write-energy ledger", "",
             f"Bench `{BENCH}` at {where}, on a copy of its deck and of `{TOP}` in which every block of the "
-            "macro takes its supply through its own 0 V source, from `make energy-ledger` at revision "
-            f"{revision()} (signoff output in `energy-ledger.log`). It ran once with the extracted write-assist "
+            f"macro takes its supply through its own 0 V source, from `make energy-ledger` at {revision()} "
+            "(signoff output in `energy-ledger.log`). It ran once with the extracted write-assist "
             "core (the rest schematic) and once on the schematic (`--schematic`). Each block's energy is its "
             "source's charge times the supply.", ""]
     floor_text, floor_total = floor_section(floor, vdd, limit)
@@ -880,7 +882,7 @@ def ledger(where, results, floor, core_rows, slow, vdd):
     text += ["## Budgets", "",
              f"A first proposal of a budget per block within the row's {limit:g} pJ, set against each block's share "
              "of the floor and its figure on the extracted core. The last column is what each block must save to "
-             "meet its budget.", "",
+             "meet its budget; a negative figure is a block already within it.", "",
              sweep.table(["block", "floor share (pJ)", "budget (pJ)", "extracted (pJ)", "to save (pJ)"], rows)]
     above = [LABELS[group] for group in groups if shares.get(group, 0.0) > sum(results[extracted]["write"][group])]
     if above:
@@ -889,8 +891,8 @@ def ledger(where, results, floor, core_rows, slow, vdd):
         text.append("")
     under = [LABELS[group] for group in groups if BUDGETS[group] < shares.get(group, 0.0)]
     if under:
-        text.append("Budgets below their block's floor share, which no resizing within this architecture can meet: "
-                    + ", ".join(under) + ".")
+        text.append("Budgets below their block's floor share, which the floor's own items must shrink (smaller "
+                    "gates, wiring or capacitors) or go to meet: " + ", ".join(under) + ".")
         text.append("")
     return "\n".join(text)
 
