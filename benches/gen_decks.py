@@ -48,8 +48,8 @@ class Deck:
     def read(self, address):
         self.cycles.append(dict(cen=0, wen=1, a=address, d=self.last_data()))
 
-    def idle(self):
-        self.cycles.append(dict(cen=1, wen=1, a=0, d=self.last_data()))
+    def idle(self, data=None):
+        self.cycles.append(dict(cen=1, wen=1, a=0, d=self.last_data() if data is None else data))
 
     def last_data(self):
         return self.cycles[-1]["d"] if self.cycles else 0
@@ -234,7 +234,9 @@ def energy_deck():
     deck = Deck("energy: a write that flips all 16 bits, two idle cycles, then a read of the word", "8n")
     deck.memory = {0: ~WORD & MASK}
     deck.write(0, WORD)
-    deck.idle()
+    # The next cycle's data arrives half-way through the write, as in a stream of writes, so the
+    # write cycle pays for the data flops' masters as well.
+    deck.idle(data=~WORD & MASK)
     deck.idle()
     deck.read(0)
     # t0 = 2 ns and an 8 ns period. The write cycle is charged from its clock edge to the next;
