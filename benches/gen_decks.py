@@ -231,8 +231,14 @@ def wmargin_deck():
 
 
 def energy_deck():
-    deck = Deck("energy: a write that flips all 16 bits, two idle cycles, then a read of the word", "8n")
+    # The write comes after the release bias has settled (the startup bench's worst is 43 ns), as
+    # the datasheet asks of the first nominal-range write after power-up.
+    settle = 6
+    deck = Deck("energy: idle cycles while the bias settles, a write that flips all 16 bits, two idle "
+                "cycles, then a read of the word", "8n")
     deck.memory = {0: ~WORD & MASK}
+    for _ in range(settle):
+        deck.idle()
     deck.write(0, WORD)
     # The next cycle's data arrives half-way through the write, as in a stream of writes, so the
     # write cycle pays for the data flops' masters as well.
@@ -242,11 +248,12 @@ def energy_deck():
     # t0 = 2 ns and an 8 ns period. The write cycle is charged from its clock edge to the next;
     # idle current is the mean over the last whole idle period, clock running. The read is
     # charged up to the run's end, 0.3 ns short of its next edge, by when its precharge is done.
+    edge = [2 + 8 * k for k in range(settle, settle + 5)]
     control = [
-        "meas tran charge_write integ i(vdd) from=2n to=10n",
-        "meas tran charge_idle integ i(vdd) from=17.7n to=25.7n",
-        "meas tran charge_read integ i(vdd) from=26n to=33.7n",
-        "meas tran supply avg v(vdd) from=2n to=10n",
+        f"meas tran charge_write integ i(vdd) from={edge[0]}n to={edge[1]}n",
+        f"meas tran charge_idle integ i(vdd) from={edge[2] - 0.3:g}n to={edge[3] - 0.3:g}n",
+        f"meas tran charge_read integ i(vdd) from={edge[3]}n to={edge[4] - 0.3:g}n",
+        f"meas tran supply avg v(vdd) from={edge[0]}n to={edge[1]}n",
         "let e_write_pj = -charge_write*supply*1e12",
         "let e_read_pj = -charge_read*supply*1e12",
         "let idle_ua = -charge_idle/8e-9*1e6",

@@ -101,3 +101,41 @@ needs. So the row can only be met together with the core's own savings.
 The row stays pending at 8.76 pJ after five recorded attempts. What remains large is the written
 half's bitline restore, the boost-replica precharge, the plate swing that Nd throws away in the
 nominal range, and the idle current.
+
+## Attempts on the extracted core
+
+Once every bench simulated the drawn core, the write read 17.00 pJ at tt and 1.8 V (clean-clone
+CI run of 4772d0f), against 9.78 pJ on the schematic. The attempts below are judged on the
+extracted core with `signoff sim signoff/sram16x16.toml energy --corner tt`, and each has a
+ledger from `make energy-ledger` (`meas/energy_ledger.py`), which splits the supply by block and
+by phase in a patched copy of the deck.
+
+6. The ledger and the floor. `runs/energy-ledger.md` first adds up what a write must swing at
+   today's device sizes, each item once per write: the plate with its capacitors 1.40 pJ, one
+   segment gate and one bit-switch gate in each slice 1.42 pJ, one pair of select lines 1.01 pJ,
+   WEI 0.83 pJ, the data flops 0.84 pJ, the half-bitlines 0.69 pJ, the clock line 0.42 pJ, and
+   the cells, the flops' local clocks and the wordline 0.67 pJ together. That floor is 7.27 pJ,
+   above the specification's 7 pJ, before any controller, precharge line or timing node is
+   counted. In the nominal range at 1.8 V, Nd and WS0 do not switch; in the low range they add
+   another 1.8 pJ. So the row cannot be met at these sizes and with this wiring. Most of the
+   floor sits in the core's drawn lines (plate, select, WEI, the slices' gates), which only a
+   smaller floorplan or smaller switch devices can cut, and the switch, segment and Nd sizes are
+   held by the boost rows.
+
+   The same ledger showed where the extracted run loses most against its schematic: the written
+   half-bitline reached 10 % of VDD 0.27 ns after its wordline rose, so each accessed cell
+   discharged the other half-bitline of its column to 0.17 V (1.02 V on the schematic) before it
+   flipped, and the precharge paid 2.56 pJ to restore them (1.05 pJ on the schematic).
+
+The energy bench was then corrected before the next attempts: the data of the cycle after the
+write now arrives half-way through the write, as in a stream of writes, so the write cycle pays
+for the data flops' masters. That raised the figure from 17.00 to 17.18 pJ.
+
+7. Write enable driven hard. WE carries about 130 fF once the core is drawn, and its 4 um
+   driver gave it a 0.43 ns edge, so WEI rose with the wordline. A 12 um driver from a NAND of
+   2.52 um devices brings WEI 0.14 ns earlier at tt, the written bitline reaches 10 % of VDD
+   0.11 ns after the wordline, and the other half-bitline stays above 0.73 V. The write reads
+   16.40 pJ (ledger in `build/sweep-work`, not recorded): precharge 2.11 pJ, array 0.51 pJ.
+   Doubling the core's own WEI buffer as well (32/16 um) took WEI another 0.04 ns earlier but
+   read 16.61 pJ, because its wider devices lengthened the timing stack and the core (254 um
+   against 240 um wide), so it was not kept.
