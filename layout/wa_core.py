@@ -29,7 +29,8 @@ STACK = [  # from the plate bands down, beside the replica slice: [(block, first
     [("plate", "XMPout")],      # plate line outputs
     [("plate", "XMPgp")],       # their gate drives
     [("plate", "XMPrg")],       # plate command and replica Nd detector
-    [("platecmd", None)],
+    [("platecmd", "XMPclr")],   # its delay chain
+    [("platecmd", "XMPws1r")],  # and the NOR that drives WS1
     [("firelatch", None)],
     [("wselect", None)],
     [("reclamp", None)],

@@ -162,11 +162,17 @@ XWD3P wd3 wd2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.4 ad=0.122 as=0.122 pd=
 XWD3N wd3 wd2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XWD4P wdel wd3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XWD4N wdel wd3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* rb = nor(sdel, wdel), done = not rb
+* rb = not(sdel or (wdel and WE)), done = not rb
+* A write's done lets go as soon as WE falls, not after WDONE's fall has run down the delay line;
+* the wordline is already low by then.
 XOP1 oy sdel VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 XOP2 rb wdel oy VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+* the reset pull-up, as wide as the wdel device beside it
+XOP4 rb WE oy VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 XON1 rb sdel VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XON2 rb wdel VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XON2 rb wdel ox VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* four times the wdel device, so the series pair asserts done nearly as fast as wdel alone did
+XON4 ox WE VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 XOP3 done rb VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 XON3 done rb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 .ends ctrl
