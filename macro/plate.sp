@@ -10,15 +10,13 @@ XMNdt ndet NDR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 
 * command node, pulled low by the detector (low range) or WS1 (nominal range), reset while WE is low
 * It stays low until WE falls, because the replica's fighting cell lifts NDR again after the plate edge.
-* 4 um: cmdb carries 28 um of gate and its wiring, and must be back within a stage of WE falling
-XMPcr cmdb WE VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 2 um: cmdb carries 28 um of gate and 26 fF of wiring, and comes back one stage after WS1 falls.
+* Any wider, WE's own rise slows and the core bench's weak cell flips later in its wordline pulse.
+XMPcr cmdb WE VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMNcl cmdb ndet cmd_l VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMNclr cmd_l RANGE VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMNcn cmdb WS1 cmd_n VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* WS1 falls only after FIRE, so WE cuts the nominal pull-down itself. The two static devices are
-* 9 um, so the stack of three keeps most of the old stack's strength without loading WE much more.
-XMNcnr cmd_n rangeb cmd_w VSS sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
-XMNcnw cmd_w WE VSS VSS sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
+XMNcnr cmd_n rangeb VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMPck cmdb cmd VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNck cmdb cmd ck_s VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNckw ck_s WE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

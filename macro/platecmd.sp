@@ -2,23 +2,23 @@
 .subckt platecmd FIRE WS1 VDD VSS
 
 * clear, a fast copy of pc1 for the reset, so that the chain's first stage keeps its load
-* small, to keep FIRE's load: WE cuts cmdb's pull-down before WS1 falls, so the reset is not timed
+* as small as pc1's own pull-up, to keep FIRE's load; the reset has until the next write
 XMPclr clear FIRE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMNclr clear FIRE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Six stages, slow enough that at the bottom of the range Nd lets go first and the replica's Nd gate
 * fires the plate, as in the low range; higher up the starved release slips behind this command.
+* The pull-downs of pc1, pc3 and pc5 are wider than the others, so that the chain keeps its old
+* delay with the wiring that the reset added (FIRE's longer line, pc5 running to the NOR's row).
 XMPpc1 pc1 FIRE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMNpc1 pc1 FIRE VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.3 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 XMPpc2 pc2 pc1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMNpc2 pc2 pc1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPpc3 pc3 pc2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* wider than the others, for the FIRE and chain wiring that the reset's devices added
 XMNpc3 pc3 pc2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMPpc4 pc4 pc3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMNpc4 pc4 pc3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPpc5 pc5 pc4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* twice the chain's pull-down: pc5 also runs to the NOR in the row below
 XMNpc5 pc5 pc4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * WS1 = nor(clear, pc5): it rises at the end of the chain as before, but falls one stage after FIRE.
