@@ -81,5 +81,15 @@ nets, which simulates the same circuit.
 | `core`, tt and ss_cold, 1.40 V, low range | boost_mv (row core_boost_low) | -234.3 to -255.4 mV | -234.3 to -255.2 mV |
 | `core`, tt and ss_cold, 1.40 V, low range | weak_left_pct | 61.6 and 61.6 % | 61.0 and 60.8 % |
 | `core`, tt and ss_cold, 1.40 V, low range | plate_lead_ns | 0.382 and 0.488 ns | 0.382 and 0.488 ns |
+| `rw`, tt, 1.98 V | boost_mv, after_we_mv, errors | -15.1 to -16.2 mV, +0.3 to +0.6 mV, 0 | -15.6 to -17.5 mV, +0.4 to +0.5 mV, 0 |
+| `rw`, ff_hot, 1.98 V | boost_mv, after_we_mv, errors | -14.3 to -16.6 mV, +0.8 to +1.0 mV, 0 | -14.0 to -17.3 mV, +0.6 to +1.0 mV, 0 |
+| `energy`, tt, 1.8 V | e_write_pj | 17.00 pJ | 16.93 pJ |
 | `core`, tt, 1.62 V | boost_mv, plate_lag_ns | -140.2 to -140.9 mV, 1.459 ns | -139.6 to -140.3 mV, 1.460 ns |
 | `core`, tt, 1.98 V | boost_mv, plate_lag_ns | -16.5 to -16.6 mV, 1.260 ns | -16.5 to -16.6 mV, 1.260 ns |
+
+`make write-cycle` on this change (recorded in build/, not in `runs/`) gives, at ss_cold and 1.62 V on
+the extracted core: done falls 0.28 ns after WE, FIRE 0.38 ns after WE, WS1 0.39 ns after FIRE,
+PLATE rises 1.14 ns after WS1, and REC is back 8.80 ns after the clock (10.59 ns before). On the
+schematic REC is back at 6.02 ns (6.95 ns before). With the 8 ns clock the four writes reach -13.2,
+-13.2, -144.7 and -144.0 mV, with the 10 ns clock -13.0, -13.6, -144.2 and -145.1 mV, 0 errors in
+every run.
