@@ -10,7 +10,9 @@ XMNdt ndet NDR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 
 * command node, pulled low by the detector (low range) or WS1 (nominal range), reset while WE is low
 * It stays low until WE falls, because the replica's fighting cell lifts NDR again after the plate edge.
-XMPcr cmdb WE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* 2 um: cmdb carries 28 um of gate and 26 fF of wiring, and comes back one stage after WS1 falls.
+* Any wider, WE's own rise slows and the core bench's weak cell flips later in its wordline pulse.
+XMPcr cmdb WE VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMNcl cmdb ndet cmd_l VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMNclr cmd_l RANGE VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMNcn cmdb WS1 cmd_n VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
