@@ -433,7 +433,89 @@ later, in traces of the ``rw`` bench. Figures are from the runs that each row na
      - In the nominal range the drawn core's plate and re-clamp return 10.6 ns after the clock at
        ss_cold and 1.62 V, so with the 8 ns clock a write right after a write ends at once and gets
        no boost (+2.9 mV). ``rw`` still passes, because a normal cell writes at 1.62 V without it.
-     - Not built: a plate command that resets one stage after FIRE and a wider cmdb reset device.
-       The datasheet rates 10 ns between writes in the nominal range, where both writes reach
-       about -148 mV.
-     - ``runs/write-cycle.md`` (8 and 10 ns); ``nominal_write_recovery`` in ``signoff/pending``.
+     - Built later, as R6-2: a plate command that resets one stage after FIRE, wider FIRE and
+       cmdb resets, and the controller's done reset from WE's fall.
+     - Row ``write_repeat_boost``; ``runs/write-cycle.md``.
+
+Review after the model and the datasheet
+----------------------------------------
+
+The landed macro was read once more with the extracted core in every bench: a block split of the
+``energy`` deck, whole-macro decks written against the pins only, the core bench swept across the
+attenuation, and the model at supplies that its fit did not use. The repairs were then worked
+through as a plan, which added R6-7 and R6-8. Figures are from the extracted core unless a row
+says otherwise, and the runs are named in each row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R6-1
+     - high
+     - Write energy 17.0 pJ at tt and 1.8 V against 7 pJ. The core drew 9.95 pJ (5.31 on the
+       schematic) and the data columns' precharge 2.56 pJ (1.05), because the written bitline
+       reached ground 0.27 ns after the wordline rose, so each cell discharged the other
+       half-bitline of its column to 0.17 V before it flipped.
+     - An energy ledger per block, phase and core net, led by the floor of this architecture
+       (7.27 pJ at today's sizes, already above the limit). WE is driven by a 12 um stage, so the
+       bitline is low 0.11 ns after the wordline and the other half-bitline stays above 0.73 V.
+       The selected gates still let go 0.44 to 0.62 ns after WE at tt: the devices that would
+       release them sooner do not fit the slice tile. The row stays open.
+     - ``write_energy`` (pending, 16.45 pJ at tt); ``runs/energy-ledger.md``;
+       ``doc/notes/energy-write.md`` attempts 6 to 8.
+   * - R6-2
+     - high
+     - The write sets the cycle. In the nominal range the plate command and re-clamp returned
+       10.6 ns after the clock at ss_cold and 1.62 V, so with the 8 ns clock a write right after a
+       write got no boost (+2.9 mV).
+     - The plate command falls one stage after FIRE, FIRE and cmdb reset through wider devices,
+       and the controller's done lets go as WE falls. REC now falls 2.49 ns after WE (4.33 ns
+       before) and the repeated write reaches -146 mV.
+     - Own row ``write_repeat_boost`` (``rw``, ss_cold, 1.62 V, -250 to -80 mV);
+       ``runs/min-period.md``; ``runs/write-cycle.md``; ``doc/notes/write-recovery-nominal.md``.
+   * - R6-3
+     - medium
+     - The nominal attenuation is a cliff: at snfp_cold -135.1 mV at 1.710 V, -80.5 mV at
+       1.713 V and -12.9 mV at 1.715 V, so no model holds 25 mV beside it.
+     - Not built yet: the degenerated-stack release law, sized on the extracted core.
+     - ``core_order_step`` (pending); ``doc/notes/wacore-attenuation-order.md``.
+   * - R6-4
+     - medium
+     - RANGE left high at 1.98 V, outside the datasheet's conditions, gives -330.7 mV at tt, so
+       2.31 V across the write path's gates.
+     - Not built yet: the low-range plate limits itself above the low range's top whatever RANGE
+       says. The datasheet forbids RANGE high above 1.60 V.
+     - ``make range-misuse`` (``runs/range-misuse.md``).
+   * - R6-5
+     - low
+     - This table had no row R3-6, though its rows exist.
+     - Row R3-6 added with its run.
+     - This table.
+   * - R6-6
+     - low
+     - The model's ``write_ok`` depends on the supply alone, so it predicts the same write with
+       and without the assist and in both ranges.
+     - Not built yet: write success from the boost and RANGE, compared with the core bench's weak
+       cell with and without the assist.
+     - ``model`` bench.
+   * - R6-7
+     - high
+     - A precharge that waits for the write path to let go leaves the written bitline floating,
+       and PCHB's fall kicks it about -0.1 V at 1.98 V; a wait on the replica slice never ends.
+     - The precharge stays on WE's fall, and the selected gates are to let go sooner. The written
+       bitline's lowest level after WE falls is held by its own row.
+     - Own row ``write_release_kick`` (``rw``, tt and ff_hot, 1.98 V, at least -100 mV).
+   * - R6-8
+     - medium
+     - A 6.3 pJ budget sits under the floor of this architecture, trimming the nominal plate would
+       be undone by the graded release law, and cycle aims of 4 and 6 ns need time that only the
+       guards, the plate-command lead or the boost window hold.
+     - Budgets in the ledger against its printed floor; switch, segment and Nd sizes, the
+       wordline pulse, the boost windows and the nominal plate kept as they were; cycle aims of
+       5 ns at tt and 7 ns at ss_cold, 1.62 V.
+     - ``runs/energy-ledger.md``, ``runs/min-period.md``.

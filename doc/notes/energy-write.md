@@ -139,3 +139,21 @@ for the data flops' masters. That raised the figure from 17.00 to 17.18 pJ.
    Doubling the core's own WEI buffer as well (32/16 um) took WEI another 0.04 ns earlier but
    read 16.61 pJ, because its wider devices lengthened the timing stack and the core (254 um
    against 240 um wide), so it was not kept.
+
+8. The selected gates let go sooner. After WE falls, the selected segment gate falls 0.44 ns and
+   the bit-switch gate 0.62 ns later at tt and 1.8 V, while the precharge lines return after
+   0.25 ns, so the precharge still pulls against the clamped bitline for a few tenths of a
+   nanosecond (`wacore-gate-release.md`). Two ways were tried. Pull-downs gated by Nd's gate
+   beside each driver did not fit the slice tile (no riser slot left, pitch over its limit).
+   Widening the drivers' cross-coupled pull-downs from 0.42 to 1 um, in a patched copy, brought
+   the segment gate 0.06 ns and the bit-switch gate 0.04 ns earlier but widened the slice pitch
+   from 8.10 to 8.34 um and read 16.56 pJ against 16.45 pJ, so it was not kept.
+
+With the nominal-range recovery of `write-recovery-nominal.md` and the hard WE of attempt 7 the
+write reads 16.45 pJ at tt on the extracted core (patched copy of the energy deck that also saves
+a few nets, the same circuit). Block by block it is in `runs/energy-ledger.md`. The row stays
+pending after these three attempts on the extracted core: the floor of 7.27 pJ is above the
+limit, and the core (9.9 pJ against a budget of 3.8 pJ in the ledger) is the block furthest over
+its budget. What would move it is a floorplan that shortens the plate, select and WEI lines and
+the slices' local decode (about 10 fF of wiring on each of btb, bcb, bt and bc), which is a
+layout change of its own.
