@@ -13,6 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from meas import sweep
+from meas.rw import clock_rises
 from meas.wavefile import WaveError, crossings, read
 
 BENCH = "rw_write"
@@ -59,7 +60,7 @@ def traced_copy(folder, deck_text, post, period_ns=None):
 def write_cycles(time, waves, vdd):
     """Edge times of each write cycle (CEN and WEN low at the clock), relative to its CLK edge."""
     half = vdd / 2
-    rises = crossings(time, waves["clk"], half, 1)
+    rises = clock_rises(time, waves["clk"], vdd)
     edges_of = {(net, direction): crossings(time, waves[net], half, direction) for _, net, direction, _ in SEGMENTS}
     cycles = []
     for index, start in enumerate(rises):
