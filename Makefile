@@ -85,7 +85,7 @@ BOOST_NOMINAL ?= 1.62 1.66 1.70 1.74 1.78 1.82 1.86 1.90 1.94 1.98
 MISMATCH_BENCH ?= core_mc
 MISMATCH_SAMPLES ?= 40
 PERIOD_STEPS ?= 5
-PERIOD_CONDITIONS ?= tt:1.80:0:4.0:8.0 ss_cold:1.62:0:6.0:10.0 ss_cold:1.40:1:6.0:12.0
+PERIOD_CONDITIONS ?= tt:1.80:0:3.0:7.0 ss_cold:1.62:0:4.0:8.0 ss_cold:1.40:1:6.0:12.0
 CROSS_BENCHES ?= core rsnm saoffset startup rw
 # CORNER:VDD:LOWRANGE:STEP_PS; the sign-off deck's 100 ps against 20 ps at every corner, and a
 # convergence ladder at tt
