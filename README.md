@@ -76,6 +76,8 @@ Rows of the project's own, all on the core bench unless they say otherwise:
 | boost at 1.80 V against 1.62 V | no deeper | 1.99 mV deeper | fnsp_hot (unmet, also ff_hot) |
 | boost at 1.98 V against 1.80 V | at most 15 mV deeper | 2.08 mV | ss_cold |
 | largest boost step between supplies 60 mV apart, 1.62 to 1.98 V | at most 60 mV | 151.0 mV | ss_cold (unmet, also tt, snfp_cold) |
+| boost of a write one clock after a write (`rw`) | -250 to -80 mV | -146.0 mV | ss_cold, 1.62 V |
+| written bitline's lowest level after WE falls (`rw`) | at least -100 mV | -3.2 mV | ss_cold, 1.98 V |
 | unselected cells after six boosted writes | 0 flips | 0 | ff_hot, 1.60 V |
 | boost, 40 samples, 1.40 V | -150 to -300 mV | -263.0 mV | ss_cold |
 | weakened cell's boost, 40 samples, 1.40 V | -150 to -300 mV | -86.6 mV | ff_hot (unmet) |
@@ -96,15 +98,14 @@ The boost sweep (`runs/boost-sweep.md`, extracted core) shows the nominal-range 
 step: at tt the boost is -145.9 mV at 1.66 V and -13.7 mV at 1.70 V. At ss_cold and 1.30 to
 1.34 V in the low range the write does not finish before WE falls in the core bench.
 
-The shortest clock period with no error in `rw` (`runs/min-period.md`, extracted core) is 5.75 ns
-at tt and 1.80 V, 7.875 ns at ss_cold and 1.62 V, and 9.375 ns at ss_cold and 1.40 V. On the
-schematic core it was 3.69, 5.56 and 8.75 ns, so the 8 ns nominal-range clock of the benches now
-has only 0.125 ns to spare at ss_cold. The write sets that cycle (`runs/write-cycle.md`): at ss_cold
-and 1.62 V WDONE rises 4.87 ns after the clock on the extracted core (3.13 ns on the schematic),
-0.59 ns of it in the nominal range's plate command. The plate and its re-clamp are back only 10.6
-ns after the clock, so with the 8 ns clock the second of two consecutive writes there gets no
-boost (+2.9 mV); the datasheet rates 10 ns between writes in the nominal range, and the fix stays
-open (`nominal_write_recovery` in `signoff/pending`). On the extracted core every block's shortest bench holds its
+The shortest clock period with no error in `rw` (`runs/min-period.md`, extracted core) is 4.375 ns
+at tt and 1.80 V, 6.125 ns at ss_cold and 1.62 V, and 7.688 ns at ss_cold and 1.40 V, so the 8 ns
+nominal-range clock of the benches has 1.9 ns to spare at ss_cold. The write sets that cycle
+(`runs/write-cycle.md`): at ss_cold and 1.62 V WDONE rises 4.62 ns after the clock on the extracted
+core (3.00 ns on the schematic) and WE falls 1.40 ns later. The nominal-range plate and its
+re-clamp are back 8.42 ns after the clock, before the next write needs them, so a write one clock
+after a write gets its full boost at 8 ns (row `write_repeat_boost`).
+On the extracted core every block's shortest bench holds its
 rows at the crossings outside the locked corners (`runs/crossings.md`), including the MIM
 capacitors at their high corner with fast transistors (-265.2 mV in the core bench at 1.40 V,
 -260.5 mV in `rw`). With 40 mismatch samples the core bench's boost stays inside its windows at
@@ -211,6 +212,7 @@ Other targets:
 | `make crossings` | each block's shortest bench at the crossings outside the locked corners |
 | `make core-mismatch` | the core bench with 40 mismatch samples at every corner, 1.40 and 1.98 V |
 | `make min-period` | the shortest clock at which `rw` has no error, by a fixed number of bisection steps |
+| `make energy-ledger` | the `energy` bench at tt and 1.8 V with each block on its own supply source, extracted core against schematic: energy by block and phase, the core's nets, the floor of the architecture and the block budgets |
 | `make write-cycle` | each edge of a write in `rw` at ss_cold and 1.62 V, extracted core against schematic, and at a 10 ns clock |
 | `make access-step` | `rw`'s access time with the sign-off deck's 100 ps largest step against 20 ps, at every corner |
 | `make assist-gain` | the weakest cell written at snfp_cold with the assist and with it cut |

@@ -60,7 +60,6 @@ after VDD has, as after a change of range. Earlier writes still complete, with a
 | Q load | 10 fF | 10 fF |
 | input edges | 100 ps, from a sky130_fd_sc_hd buffer | 100 ps |
 | clock period, at least | 8 ns | 12 ns |
-| clock period, a write right after a write, for its full boost | 10 ns | 12 ns |
 
 ### Changing the supply range
 
@@ -128,32 +127,33 @@ with its clock period bisected, a trial passing with 0 errors.
 
 | condition | shortest passing period (ns) | longest failing period (ns) |
 |---|---|---|
-| tt, 1.80 V, RANGE = 0 | 5.75 | 5.625 |
-| ss_cold, 1.62 V, RANGE = 0 | 7.875 | 7.75 |
-| ss_cold, 1.40 V, RANGE = 1 | 9.375 | 9.188 |
+| tt, 1.80 V, RANGE = 0 | 4.375 | 4.25 |
+| ss_cold, 1.62 V, RANGE = 0 | 6.125 | 6.0 |
+| ss_cold, 1.40 V, RANGE = 1 | 7.688 | 7.5 |
 
-The slowest case sets the rating: an 8 ns clock in the nominal range and a 12 ns clock in the low
-range, which the sign-off benches use. At ss_cold and 1.62 V that leaves only 0.125 ns. On the
-schematic core the same search gave 3.69, 5.56 and 8.75 ns, so the drawn core's wiring lengthens
-the cycle.
+The datasheet keeps an 8 ns clock in the nominal range and a 12 ns clock in the low range, which the
+sign-off benches use, so the slowest case leaves 1.9 ns at ss_cold and 1.62 V. The write sets the
+shortest clock. At ss_cold and 1.62 V WE falls 6.02 ns after CLK (`runs/write-cycle.md`), and a
+clock shorter than that starts the next cycle while the write is still on. Before the write path
+was made to let go at WE's fall and WE was given a stronger driver, the same search gave 5.75,
+7.875 and 9.375 ns.
 
 The write sets the cycle. `make write-cycle` (`runs/write-cycle.md`, ss_cold, 1.62 V, the `rw`
 bench with the write path's nets saved) times each edge of the slowest write on the extracted core
-and on the schematic. On the extracted core WDONE rises 4.87 ns after CLK (3.13 ns on the
-schematic) and the controller is free again at 7.43 ns (5.45 ns). Of the 1.74 ns that WDONE
-loses, 0.59 ns is the nominal range's plate command and 0.25 ns the plate's fall, and the rest is
-shared out over WE, the select lines, the replica bitline, the fire latch and the re-clamp, each
-loaded by its drawn wiring.
+and on the schematic. On the extracted core WDONE rises 4.62 ns after CLK (3.00 ns on the
+schematic), WE falls 1.40 ns later, after the guard that lets the wordline fall first, and the
+controller is free again at 6.22 ns (4.52 ns). Of the 1.62 ns that WDONE loses, 0.58 ns is the
+nominal range's plate command and 0.27 ns the plate's fall, and the rest is shared out over WE,
+the select lines, the replica bitline, the fire latch and the re-clamp, each loaded by its drawn
+wiring.
 
-The plate recovers later still. In the nominal range the plate command falls 8.2 ns after CLK,
-the plate is back at VDD at 10.0 ns and the re-clamp REC at 10.6 ns (7.0 ns on the schematic). A write that starts
-before REC is back ends at once and gets no boost. With the 8 ns clock the second of two
-consecutive writes at ss_cold and 1.62 V reaches +2.9 mV against -147.5 mV for the first, and
-with a 10 ns clock both reach about -148 mV. A normal cell still writes at 1.62 V without the
-boost, so `rw` reads back every word at 8 ns, but writes that follow writes must be 10 ns apart in
-the nominal range to keep their assist. This stays open in `signoff/pending`
-(`doc/notes/write-recovery-nominal.md`). In the low range the plate is fired from the replica's Nd
-gate instead, and every write of the `rw` bench at 12 ns reaches its full boost.
+The write path is back before the next clock. In the nominal range the plate command now falls
+one stage after the fire latch, which itself clears one stage after WE, and the controller's done
+lets go as WE falls. At ss_cold and 1.62 V the plate is back at VDD 1.82 ns after WE falls and the
+re-clamp REC 2.40 ns after it, 8.42 ns after CLK (`runs/write-cycle.md`, extracted core), so a write
+one clock after a write gets its full boost at the 8 ns clock: -146.6 mV, against -143.0 mV for the
+write before it, in the same record (row `write_repeat_boost`, -250 to -80 mV). In the low range the plate is fired from the replica's
+Nd gate instead, and every write of the `rw` bench at 12 ns reaches its full boost.
 
 Setup and hold of the inputs to the CLK rise, from the `setuphold` bench (`runs/setup-hold.md`,
 schematic input flops and controller). One data edge on every input at once is moved across the
@@ -246,8 +246,14 @@ idle cycle with the clock running at 8 ns.
 | cell leakage, per bit | ff_hot, 1.62 V | 0.25 | nA |
 <!-- end generated: power -->
 
-The write energy misses the specification's 7 pJ. The drawn write-assist core's 2.6 pF of wiring
-adds about 7 pJ to the schematic's figure. The row stays open in `signoff/pending`.
+The write energy misses the specification's 7 pJ. `make energy-ledger` (`runs/energy-ledger.md`)
+splits it by block and phase: the write-assist core draws 9.9 pJ of the 16.5 pJ (5.4 pJ on the
+schematic), the data columns' precharge 2.1 pJ and the controller 2.0 pJ. What a write must swing at
+today's device sizes, the plate, the selected gates, the select lines, WEI, the half-bitlines, the
+wordline, the flops and the clock, already adds up to 7.27 pJ, so the row cannot be met without a
+smaller floorplan or smaller switch devices. The energy bench writes once the release bias has
+settled and brings the next cycle's data in during the write, as in a stream of writes. The row
+stays open in `signoff/pending`.
 
 ## Self-test
 
@@ -256,8 +262,7 @@ idle it passes the user's CEN, WEN, A and D through. A rising edge on BIST_START
 pins and run the six March C- elements over solid words, one operation per clock: up w0, up r0 w1,
 up r1 w0, down r0 w1, down r1 w0, up r0. It samples each read's Q at the next rising edge and
 compares it one cycle later, so the access time must stay below one clock period. Its first
-element writes on every clock, so in the nominal range its clock must keep writes 10 ns apart for
-them to get their boost. BIST_DONE rises 162 cycles after the edge
+element writes on every clock, which the macro supports at the rated clock in both ranges. BIST_DONE rises 162 cycles after the edge
 that samples BIST_START, together with BIST_PASS or BIST_FAIL, and BIST_FAIL_ADDR holds the first
 failing address. `doc/bist.md` has its ports.
 
@@ -277,8 +282,9 @@ every write already gives the victim, so two such cases stay listed as misses. D
 intra-word coupling are a later mode. After reset, every output is known in every cycle (the
 `bist_reset` bench in Icarus: 0 unknown outputs).
 
-The controller goes through the stock OpenROAD flow on sky130hd at the macro's shortest cycle
-(5.75 ns, from `runs/min-period.md`), with a 5 % derate early and late, at the slow (ss, 100 C, 1.60 V) and fast
+The controller goes through the stock OpenROAD flow on sky130hd at 5.75 ns, the macro's shortest
+cycle at tt in an earlier `runs/min-period.md`. The macro now runs at 4.375 ns there, and the flow
+has not been run at that clock. It uses a 5 % derate early and late, at the slow (ss, 100 C, 1.60 V) and fast
 (ff, -40 C, 1.95 V) libraries. In the CI run's `flow` bench:
 
 <!-- generated: flow -->
@@ -331,4 +337,4 @@ whole macro it reads 0.01 to 0.03 ns below the `rw` bench run with a 20 ps step 
 to 0.06 ns below it at 1.40 V (2.07 against 2.09 ns at ss_cold and 1.62 V, 3.10 against 3.17 ns at
 1.40 V, `runs/access-step.md`). The plot compares it with the sign-off figures, which sit 0.07 to
 0.15 ns above the 20 ps ones. The model gives every write its boost however soon it follows the
-last one, so it does not show the 10 ns that the nominal range needs between writes.
+last one, which the transistors now also do at the rated clock.
