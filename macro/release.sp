@@ -9,7 +9,8 @@
 * small beside rel and its load, so the jump it gives rel when fireb falls stays under 0.3 V.
 XMPrla rel_a rangeb VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMPrlw rel_a WBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* floor, so that Nd always lets go before the clamp returns
+* floor current; above the stack's knee it is too small for Nd to let go within the write
+* (WS0 stays low at tt and 1.8 V), so Nd drains the kick there
 XMPrlf rel_a VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPrlc rel_b fireb rel_a VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMPrlb rel rec rel_b VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58

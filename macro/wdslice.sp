@@ -65,8 +65,9 @@ XMPgbc gbc bcb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 XMPgbcx gbcx bc VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Cboost in two parts against the boosted load with its drawn wiring (half-bitline, T, NBOOST,
-* junctions, the gates that follow NBOOST): 14.6 fF on PLATE fires in both ranges, 18.4 fF on
-* PLATEL in the low range only, so the nominal range swings less charge that Nd then throws away
+* junctions, the gates that follow NBOOST): 14.6 fF by area (16.3 fF with the kit's perimeter
+* term) on PLATE fires in both ranges, 18.4 fF on PLATEL in the low range only, so the nominal
+* range swings less charge that Nd then throws away
 XCBL nb PLATEL sky130_fd_pr__cap_mim_m3_1 w=2.7 l=3.4
 XCB nb PLATE sky130_fd_pr__cap_mim_m3_1 w=2.7 l=2.7
 
