@@ -157,3 +157,25 @@ limit, and the core (9.9 pJ against a budget of 3.8 pJ in the ledger) is the blo
 its budget. What would move it is a floorplan that shortens the plate, select and WEI lines and
 the slices' local decode (about 10 fF of wiring on each of btb, bcb, bt and bc), which is a
 layout change of its own.
+
+Block by block, pJ, tt, 1.8 V, extracted core, each column from one run of `make energy-ledger`:
+attempt 6 on 4772d0f's circuits and deck (the first ledger run, whose record the later one replaced), attempt
+7 with the hard WE and the corrected deck (into `build/sweep-work`), and the circuits as they stand
+after attempt 8, with the nominal-range recovery (`runs/energy-ledger.md`). The widened pull-downs of
+attempt 8 were judged on the energy bench's figure alone.
+
+| block | attempt 6 | attempt 7 | after attempt 8 |
+|---|---|---|---|
+| write-assist core | 9.955 | 9.903 | 9.943 |
+| precharge and keepers, data columns | 2.560 | 2.106 | 2.090 |
+| controller | 1.887 | 2.004 | 2.031 |
+| input flops | 0.766 | 0.956 | 0.953 |
+| precharge of the replica columns | 0.607 | 0.595 | 0.601 |
+| array and replica cells | 0.885 | 0.505 | 0.497 |
+| wordline and replica wordline drivers | 0.339 | 0.339 | 0.338 |
+| the rest | 0.013 | 0.012 | 0.006 |
+| sum of the blocks | 17.012 | 16.420 | 16.459 |
+| the deck's e_write_pj | 17.003 | 16.401 | 16.453 |
+
+The input flops rise by 0.19 pJ from attempt 6 to 7 because the corrected deck now charges their
+masters' switching to the write, and the controller by 0.12 pJ for its larger WE driver.
