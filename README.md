@@ -29,7 +29,7 @@ core sit between the halves, so every bitline carries eight cells.
 
 ## Results
 
-The figures below come from the clean-clone run of `.ci/run` on revision 2170e5e, whose table is
+The figures below come from the clean-clone run of `.ci/run` on revision 1a7af07, whose table is
 `runs/signoff-table.md`. The datasheet (`doc/datasheet.md`) gives the macro as a user sees it, with
 the figures of the same run and of the recorded make targets. The write-assist core is drawn (`layout/wa_core.py`) and every macro
 bench simulates its extraction (Magic, capacitance only); the other blocks are schematics, which is
@@ -39,60 +39,66 @@ pass there (SIGNOFF PASS). Rows marked unmet stand in `signoff/pending`.
 
 | row | specification | worst figure | where | status |
 |---|---|---|---|---|
-| read access, nominal range | at most 4.0 ns at 1.62 V | 2.23 ns | ss_cold | met |
-| read access, low range | at most 9.0 ns at 1.40 V | 3.28 ns | ss_cold | met |
-| boost at 1.40 V, low range (`rw`) | -150 to -300 mV | -250.7 mV (shallowest -206.9 mV) | ss_cold | met |
+| read access, nominal range | at most 4.0 ns at 1.62 V | 2.24 ns | ss_cold | met |
+| read access, low range | at most 9.0 ns at 1.40 V | 3.32 ns | ss_cold | met |
+| boost at 1.40 V, low range (`rw`) | -150 to -300 mV | -250.6 mV (shallowest -200.9 mV) | ss_cold | met |
 | boost at 1.40 V, the core alone (`signoff/wa_core.toml`) | -150 to -300 mV | -216 to -255 mV | every corner | met |
-| boost at 1.98 V, nominal range | no deeper than -100 mV | -17.9 mV | snfp_cold | met |
+| boost at 1.98 V, nominal range | no deeper than -100 mV | -20.0 mV | fnsp_hot | met |
 | read SNM, 40 samples, mean | at least 50 mV | 309.8 mV | fnsp_hot, 1.40 V | met |
 | read SNM, mean - 4 sigma | at least 50 mV | 273.3 mV (sigma 9.1 mV) | fnsp_hot, 1.40 V | met |
-| boosted write, 40 samples | at least 20 % of the pulse left | 79.7 % | snfp_cold, 1.40 V | met |
-| energy per 16-bit write | at most 7 pJ | 17.0 pJ | tt, 1.8 V | unmet |
+| boosted write, 40 samples | at least 20 % of the pulse left | 90.4 % | snfp_cold, 1.40 V | met |
+| energy per 16-bit write | at most 7 pJ | 16.45 pJ | tt, 1.8 V | unmet |
 | writes and reads, tt, nominal and low range | 0 errors | 0 | every corner | met |
 | Wbias start-up | at most 100 ns | 42.8 ns | tt | met |
-| model against the extracted core's boost, judged points | at most 25 mV | 23.7 mV | snfp_cold | met |
+| model against the extracted core's boost, judged points | at most 25 mV | 22.75 mV | snfp_cold | met |
 | self-test bench around the model | 0 failures | 0 (two listed misses) | | met |
 | self-test reset test | 0 unknown outputs | 0 | | met |
 | self-test flow: violations, derate | 0, at least 5 % | 0, 5 % | | met |
-| self-test flow: setup and hold slack, slow and fast | at least 0 ns | setup 0.766 and 2.216 ns, hold 0.403 and 0.063 ns | | met |
-| stretch: boosted write at 1.30 V | at least 20 % | 79.8 % | ff_hot | met |
+| self-test flow: setup and hold slack, slow and fast | at least 0 ns | setup 0.407 and 1.517 ns, hold 0.400 and 0.062 ns | | met |
+| stretch: boosted write at 1.30 V | at least 20 % | 89.9 % | ff_hot | met |
 | stretch: cell leakage | at most 1 nA per bit | 0.25 nA | ff_hot, 1.62 V | met |
 
 Rows of the project's own, all on the core bench unless they say otherwise:
 
 | row | bound | worst figure | where |
 |---|---|---|---|
-| split on SA and SAB as SAE rises, nominal range (`rw`) | at least 120 mV | 253.8 mV | ff_hot, 1.62 V |
-| the same, low range | at least 120 mV | 215.6 mV | tt, 1.40 V |
+| split on SA and SAB as SAE rises, nominal range (`rw`) | at least 120 mV | 259.2 mV | ss_cold, 1.62 V |
+| the same, low range | at least 120 mV | 207.4 mV | ss_cold, 1.40 V |
 | sense-amplifier offset sigma, 40 samples | at most 10 mV | 6.1 mV | ss_cold, 1.40 V |
 | power-up with the cycle latch set | 0 errors | 0 | tt |
-| boost, every written bitline, 1.40 V | -150 to -300 mV | -255.4 mV | ss_cold |
-| weakened cell's boost, 1.40 V | -150 to -300 mV | -93.3 mV | ff_hot (unmet, also snfp_cold) |
+| boost, every written bitline, 1.40 V | -150 to -300 mV | -255.2 mV | ss_cold |
+| weakened cell's boost, 1.40 V | -150 to -300 mV | -92.8 mV | ff_hot (unmet, also snfp_cold) |
 | weakened cell's pulse left | at least 20 % | no flip | ff_hot (unmet) |
-| weakened cell's bitline after its flip | at most 30 mV | 53 mV | fnsp_hot (unmet, no value at ff_hot) |
+| weakened cell's bitline after its flip | at most 30 mV | no value at ff_hot; 45 to 51 mV at tt and ss_cold in single-bench runs | (unmet) |
 | Nd's lead over the low-range plate | 0 to 0.25 ns | 0.49 ns | ss_cold (unmet at every corner) |
-| boost at 1.62 V (tt, ss_cold, snfp_cold) | -250 to -80 mV | -137.1 mV | snfp_cold |
+| boost at 1.62 V (tt, ss_cold, snfp_cold) | -250 to -80 mV | -137.0 mV | snfp_cold |
 | boost at 1.98 V | no deeper than -100 mV | -17.6 mV | ss_cold |
 | boost at 1.80 V against 1.62 V | no deeper | 1.99 mV deeper | fnsp_hot (unmet, also ff_hot) |
-| boost at 1.98 V against 1.80 V | at most 15 mV deeper | 2.08 mV | ss_cold |
-| largest boost step between supplies 60 mV apart, 1.62 to 1.98 V | at most 60 mV | 151.0 mV | ss_cold (unmet, also tt, snfp_cold) |
+| boost at 1.98 V against 1.80 V | at most 15 mV deeper | 2.09 mV | ss_cold |
+| largest boost step between supplies 60 mV apart, 1.62 to 1.98 V | at most 60 mV | 150.9 mV | ss_cold (unmet, also tt, snfp_cold) |
 | boost of a write one clock after a write (`rw`) | -250 to -80 mV | -146.0 mV | ss_cold, 1.62 V |
-| written bitline's lowest level after WE falls (`rw`) | at least -100 mV | -3.2 mV | ss_cold, 1.98 V |
+| written bitline's lowest level after WE falls (`rw`) | at least -100 mV | -0.6 mV | tt, 1.98 V (tt and ff_hot) |
 | unselected cells after six boosted writes | 0 flips | 0 | ff_hot, 1.60 V |
-| boost, 40 samples, 1.40 V | -150 to -300 mV | -263.0 mV | ss_cold |
-| weakened cell's boost, 40 samples, 1.40 V | -150 to -300 mV | -86.6 mV | ff_hot (unmet) |
-| boost, 40 samples, 1.98 V | no deeper than -100 mV | -18.1 mV | ss_cold |
-| the model's boost at 1.40 V (`model`) | -270 to -180 mV | -235.0 mV | tt |
-| read energy, 16 bits (measured, no bound) | | 7.36 pJ | tt, 1.8 V |
-| idle current, clock running (measured, no bound) | | 45.8 uA | tt, 1.8 V |
+| boost, 40 samples, 1.40 V | -150 to -300 mV | -263.1 mV | ss_cold |
+| weakened cell's boost, 40 samples, 1.40 V | -150 to -300 mV | -83.5 mV | ff_hot (unmet) |
+| boost, 40 samples, 1.98 V | no deeper than -100 mV | -18.0 mV | ss_cold |
+| the model's boost at 1.40 V (`model`) | -270 to -180 mV | -234.9 mV | tt |
+| read energy, 16 bits (measured, no bound) | | 7.30 pJ | tt, 1.8 V |
+| idle current, clock running (measured, no bound) | | 46.0 uA | tt, 1.8 V |
 
-The drawn core is 240.1 by 81.2 um (19,504 um^2) with a slice pitch of 8.10 um and carries
-2.62 pF of wiring in the extraction of the clean-clone CI run of 6bd7e40; the per-net table in
-`doc/notes/wacore-drawn-loads.md` (2.61 pF; WEI 73.7 fF, WS0 68.2 fF, PLATE 80.0 fF) is from an
-earlier round of the layout. The weakened cell of the core bench, which
-writes only with the assist, is not written at ff_hot on the extracted core, and the plate falls
-0.3 to 0.5 ns after Nd's gate, not within 0.25 ns (`doc/notes/wacore-drawn-loads.md`). The write
-energy rose from 8.76 pJ on the schematic to 17.0 pJ with the drawn core's wiring.
+The drawn core is 240.1 by 85.4 um with a slice pitch of 8.10 um (`make layout` on this
+revision); the per-net wiring table in `doc/notes/wacore-drawn-loads.md` (2.61 pF; WEI 73.7 fF,
+WS0 68.2 fF, PLATE 80.0 fF) is from an earlier round of the layout, and `runs/energy-ledger.md`
+lists every switching net of the current extraction with its charge. The weakened cell of the core
+bench, which writes only with the assist, is not written at ff_hot on the extracted core, and the
+plate falls 0.3 to 0.5 ns after Nd's gate, not within 0.25 ns (`doc/notes/wacore-drawn-loads.md`).
+
+The write energy is 16.45 pJ at tt and 1.8 V on the extracted core (9.78 pJ on the schematic
+before the core was drawn, 17.0 pJ with the drawn core at first). `runs/energy-ledger.md` splits it
+by block and phase: the core draws 9.94 pJ, the data columns' precharge 2.09 pJ and the controller
+2.03 pJ. What a write must swing at today's device sizes already adds up to 7.27 pJ, above the
+specification's 7 pJ, so the row stays open after three attempts on the extracted core
+(`doc/notes/energy-write.md`).
 
 The boost sweep (`runs/boost-sweep.md`, extracted core) shows the nominal-range attenuation as a
 step: at tt the boost is -145.9 mV at 1.66 V and -13.7 mV at 1.70 V. At ss_cold and 1.30 to

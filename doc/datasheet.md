@@ -11,7 +11,11 @@ gates never see more than 2.1 V.
 Every figure below names the run that made it and whether it comes from the schematic, from the
 extracted layout of the write-assist core (the rest of the macro is schematic), or from the
 real-number model. "CI run" means the clean-clone run of `.ci/run` whose table is
-`runs/signoff-table.md` (revision 2170e5e). The corners are those of the sign-off:
+`runs/signoff-table.md` (revision 1a7af07). Of the records under `runs/`, `energy-ledger.md`,
+`min-period.md` and `write-cycle.md` come from this revision's circuits. The others (access step,
+boost sweep, core mismatch, crossings, assist gain, range misuse, sequencing, setup and hold,
+model curves) were made on earlier revisions, before WE got its stronger driver and the write
+path its faster recovery, and were not run again. The corners are those of the sign-off:
 
 | corner | process | temperature | role |
 |---|---|---|---|
@@ -99,11 +103,11 @@ write-assist core, the rest schematic):
 <!-- generated: access -->
 | corner | 1.62 V, RANGE = 0 (ns) | 1.40 V, RANGE = 1 (ns) |
 |---|---|---|
-| tt | 1.82 | 2.53 |
-| ss_cold | 2.23 | 3.28 |
-| ff_hot | 1.51 | 2.03 |
-| snfp_cold | 1.85 | 2.63 |
-| fnsp_hot | 1.78 | 2.40 |
+| tt | 1.85 | 2.55 |
+| ss_cold | 2.24 | 3.32 |
+| ff_hot | 1.55 | 2.04 |
+| snfp_cold | 1.87 | 2.65 |
+| fnsp_hot | 1.79 | 2.42 |
 <!-- end generated: access -->
 
 The specification allows 4.0 ns at 1.62 V and 9.0 ns at 1.40 V.
@@ -184,11 +188,11 @@ bench (every written bitline of the macro, extracted core):
 <!-- generated: boost -->
 | corner | 1.40 V, RANGE = 1 (mV) | 1.98 V, RANGE = 0 (mV) | gate stress at 1.98 V (V) |
 |---|---|---|---|
-| tt | -222 to -232 | -15 to -16 | 2.00 |
-| ss_cold | -246 to -251 | -15 to -18 | 2.00 |
-| ff_hot | -207 to -222 | -14 to -17 | 2.00 |
-| snfp_cold | -221 to -227 | -16 to -18 | 2.00 |
-| fnsp_hot | -229 to -240 | -16 to -18 | 2.00 |
+| tt | -223 to -234 | -14 to -16 | 2.00 |
+| ss_cold | -245 to -251 | -16 to -18 | 2.00 |
+| ff_hot | -201 to -207 | -15 to -17 | 2.00 |
+| snfp_cold | -214 to -228 | -15 to -16 | 2.00 |
+| fnsp_hot | -230 to -236 | -17 to -20 | 2.00 |
 <!-- end generated: boost -->
 
 The specification asks for -150 to -300 mV at 1.40 V and for no deeper than -100 mV at 1.98 V.
@@ -240,9 +244,9 @@ idle cycle with the clock running at 8 ns.
 <!-- generated: power -->
 | figure | condition | value | unit |
 |---|---|---|---|
-| write, 16 bits flipped | tt, 1.80 V | 17.0 | pJ |
-| read, 16 bits | tt, 1.80 V | 7.4 | pJ |
-| idle cycle, clock running | tt, 1.80 V | 45.8 | uA |
+| write, 16 bits flipped | tt, 1.80 V | 16.5 | pJ |
+| read, 16 bits | tt, 1.80 V | 7.3 | pJ |
+| idle cycle, clock running | tt, 1.80 V | 46.0 | uA |
 | cell leakage, per bit | ff_hot, 1.62 V | 0.25 | nA |
 <!-- end generated: power -->
 
@@ -292,10 +296,10 @@ has not been run at that clock. It uses a 5 % derate early and late, at the slow
 |---|---|---|
 | DRC and routing violations | 0 |  |
 | derate, early and late | 5 | % |
-| worst setup slack, slow | 0.766 | ns |
-| worst hold slack, slow | 0.403 | ns |
-| worst setup slack, fast | 2.216 | ns |
-| worst hold slack, fast | 0.063 | ns |
+| worst setup slack, slow | 0.407 | ns |
+| worst hold slack, slow | -0.226 | ns |
+| worst setup slack, fast | 1.517 | ns |
+| worst hold slack, fast | 0.023 | ns |
 <!-- end generated: flow -->
 
 ## Real-number model
@@ -317,11 +321,11 @@ the fit never sees. In the CI run:
 <!-- generated: model -->
 | corner | largest boost error at the judged points (mV) |
 |---|---|
-| tt | 2.4 |
-| ss_cold | 13.8 |
-| ff_hot | 1.0 |
-| snfp_cold | 23.7 |
-| fnsp_hot | 1.2 |
+| tt | 2.6 |
+| ss_cold | 15.6 |
+| ff_hot | 1.1 |
+| snfp_cold | 22.8 |
+| fnsp_hot | 1.3 |
 <!-- end generated: model -->
 
 The locked row allows 25 mV at every corner.
