@@ -1,8 +1,7 @@
 * Plate command of the nominal range
 .subckt platecmd FIRE WS1 VDD VSS
 
-* clear, a fast copy of pc1 for the reset, so that the chain's first stage keeps its load
-* as small as pc1's own pull-up, to keep FIRE's load; the reset has until the next write
+* clear, an inverter of FIRE beside the chain, drives the reset, so that pc1 keeps its old load
 XMPclr clear FIRE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMNclr clear FIRE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
