@@ -297,9 +297,9 @@ has not been run at that clock. It uses a 5 % derate early and late, at the slow
 | DRC and routing violations | 0 |  |
 | derate, early and late | 5 | % |
 | worst setup slack, slow | 0.407 | ns |
-| worst hold slack, slow | -0.226 | ns |
+| worst hold slack, slow | 0.400 | ns |
 | worst setup slack, fast | 1.517 | ns |
-| worst hold slack, fast | 0.023 | ns |
+| worst hold slack, fast | 0.062 | ns |
 <!-- end generated: flow -->
 
 ## Real-number model
