@@ -131,7 +131,7 @@ ramp reads back all 16 words (`runs/sequencing-ramp.md`).
 
 The clean-clone `.ci/run` of revision 1a7af07, `make main` included, took 51.1 minutes of wall
 time on 8 cores (210 CPU-minutes of user time), over the 30 minutes that CI aims at. The macro's
-rows took 2364 s and its planted faults 392 s, most of it the half-area Cboost fault, which redraws
+rows took 2418 s and its planted faults 392 s, most of it the half-area Cboost fault, which redraws
 the core and reruns the model bench (about 8 CPU-minutes a corner). Each whole-macro run holds about 3.5 GB, so `make test`
 runs at most one simulation per 4 GB of memory.
 
