@@ -233,9 +233,9 @@ def wmargin_deck():
 def energy_deck():
     # The write comes after the release bias has settled (the startup bench's worst is 43 ns), as
     # the datasheet asks of the first nominal-range write after power-up.
-    settle = 6
+    settle, t0_ns, period_ns = 6, 2, 8
     deck = Deck("energy: idle cycles while the bias settles, a write that flips all 16 bits, two idle "
-                "cycles, then a read of the word", "8n")
+                "cycles, then a read of the word", f"{period_ns}n", t0=f"{t0_ns}n")
     deck.memory = {0: ~WORD & MASK}
     for _ in range(settle):
         deck.idle()
@@ -248,7 +248,7 @@ def energy_deck():
     # t0 = 2 ns and an 8 ns period. The write cycle is charged from its clock edge to the next;
     # idle current is the mean over the last whole idle period, clock running. The read is
     # charged up to the run's end, 0.3 ns short of its next edge, by when its precharge is done.
-    edge = [2 + 8 * k for k in range(settle, settle + 5)]
+    edge = [t0_ns + period_ns * k for k in range(settle, settle + 5)]
     control = [
         f"meas tran charge_write integ i(vdd) from={edge[0]}n to={edge[1]}n",
         f"meas tran charge_idle integ i(vdd) from={edge[2] - 0.3:g}n to={edge[3] - 0.3:g}n",
@@ -256,7 +256,7 @@ def energy_deck():
         f"meas tran supply avg v(vdd) from={edge[0]}n to={edge[1]}n",
         "let e_write_pj = -charge_write*supply*1e12",
         "let e_read_pj = -charge_read*supply*1e12",
-        "let idle_ua = -charge_idle/8e-9*1e6",
+        f"let idle_ua = -charge_idle/{period_ns}e-9*1e6",
         'echo "e_write_pj = $&e_write_pj"',
         'echo "e_read_pj = $&e_read_pj"',
         'echo "idle_ua = $&idle_ua"',
