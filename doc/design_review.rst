@@ -519,3 +519,9 @@ says otherwise, and the runs are named in each row.
        wordline pulse, the boost windows and the nominal plate kept as they were; cycle aims of
        5 ns at tt and 7 ns at ss_cold, 1.62 V.
      - ``runs/energy-ledger.md``, ``runs/min-period.md``.
+   * - R6-9
+     - low
+     - An upper-half write after a lower-half access costs more than rated, because the lower
+       half's select and precharge let go briefly.
+     - Not built. The datasheet rates a write into the previous access's half.
+     - ``write_energy`` (pending).

@@ -52,8 +52,11 @@ XHN hselb HSEL VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 p
 XHP2 hseld hselb VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 XHN2 hseld hselb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
-* Only the accessed half's precharge is released. The other half stays precharged through the
-* cycle, which also holds its bitlines against the boosted segment devices in a write.
+* Only the accessed half's precharge is released. The other half stays precharged, which also
+* holds its bitlines against the boosted segment devices in a write. The exception is the start of
+* an upper-half access after a lower-half one: hseld lags HSEL by two stages, so PCHBL lets go
+* until it catches up. In a write, wselect's late hselb lets SL rise with WE in that moment, and the
+* lower half-bitlines are partly pulled down before their precharge returns.
 * PCHBU = nor(pc1, hselb): 16 precharge cells and 100 um of met2
 XUPP1 pu1 hselb VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XUPP2 PCHBU pc1 pu1 VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58

@@ -47,7 +47,7 @@ pass there (SIGNOFF PASS). Rows marked unmet stand in `signoff/pending`.
 | read SNM, 40 samples, mean | at least 50 mV | 309.8 mV | fnsp_hot, 1.40 V | met |
 | read SNM, mean - 4 sigma | at least 50 mV | 273.3 mV (sigma 9.1 mV) | fnsp_hot, 1.40 V | met |
 | boosted write, 40 samples | at least 20 % of the pulse left | 90.4 % | snfp_cold, 1.40 V | met |
-| energy per 16-bit write | at most 7 pJ | 16.45 pJ | tt, 1.8 V | unmet |
+| energy per 16-bit write, into the half of the previous access | at most 7 pJ | 16.45 pJ | tt, 1.8 V | unmet |
 | writes and reads, tt, nominal and low range | 0 errors | 0 | every corner | met |
 | Wbias start-up | at most 100 ns | 42.8 ns | tt | met |
 | model against the extracted core's boost, judged points | at most 25 mV | 22.75 mV | snfp_cold | met |
@@ -94,11 +94,13 @@ bench, which writes only with the assist, is not written at ff_hot on the extrac
 plate falls 0.3 to 0.5 ns after Nd's gate, not within 0.25 ns (`doc/notes/wacore-drawn-loads.md`).
 
 The write energy is 16.45 pJ at tt and 1.8 V on the extracted core (9.78 pJ on the schematic
-before the core was drawn, 17.0 pJ with the drawn core at first). `runs/energy-ledger.md` splits it
-by block and phase: the core draws 9.94 pJ, the data columns' precharge 2.09 pJ and the controller
-2.03 pJ. What a write must swing at today's device sizes already adds up to 7.27 pJ, above the
-specification's 7 pJ, so the row stays open after three attempts on the extracted core
-(`doc/notes/energy-write.md`).
+before the core was drawn, 17.0 pJ with the drawn core at first), for a write into the half of the
+previous access. `runs/energy-ledger.md` splits it by block and phase: the core draws 9.94 pJ, the
+data columns' precharge 2.09 pJ and the controller 2.03 pJ. What a write must swing at today's
+device sizes already adds up to 7.27 pJ, above the specification's 7 pJ, so the row stays open after
+three attempts on the extracted core (`doc/notes/energy-write.md`). A write into the upper half
+right after a lower-half access draws more than the figure, because the lower half's segment select
+and precharge let go for a moment at the start of the write.
 
 The boost sweep (`runs/boost-sweep.md`, extracted core) shows the nominal-range attenuation as a
 step: at tt the boost is -145.9 mV at 1.66 V and -13.7 mV at 1.70 V. At ss_cold and 1.30 to

@@ -250,6 +250,12 @@ idle cycle with the clock running at 8 ns.
 | cell leakage, per bit | ff_hot, 1.62 V | 0.25 | nA |
 <!-- end generated: power -->
 
+The write figure is for a write into the half of the previous access, as in the energy bench, which
+stays at word 0. A write into the upper half (A3 high) right after a lower-half access draws more,
+because the lower half's segment select and precharge let go for a moment at the start of the write
+and its half-bitlines are partly discharged and then recharged. A lower-half write after an
+upper-half access does not pay this.
+
 The write energy misses the specification's 7 pJ. `make energy-ledger` (`runs/energy-ledger.md`)
 splits it by block and phase: the write-assist core draws 9.9 pJ of the 16.5 pJ (5.4 pJ on the
 schematic), the data columns' precharge 2.1 pJ and the controller 2.0 pJ. What a write must swing at
